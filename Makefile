@@ -44,8 +44,8 @@ check-layout:
 	@for cell in $(EXAMPLES); do \
 	    folder=build/checker/$$cell; \
 	    test -s $$folder/$$cell.spice || { echo "check-layout: no extraction of $$cell"; exit 1; }; \
-	    cp $$folder/$$cell.spice $$folder/copy.spice; \
-	    netgen -batch lvs "$$folder/$$cell.spice $$cell" "$$folder/copy.spice $$cell" $(NETGEN_SETUP) $$folder/$$cell.netgen </dev/null > $$folder/netgen.out 2>&1; \
+	    test -s build/netlist/$$cell.spice || { echo "check-layout: no schematic netlist of $$cell, run make netlist"; exit 1; }; \
+	    netgen -batch lvs "$$folder/$$cell.spice $$cell" "build/netlist/$$cell.spice $$cell" $(NETGEN_SETUP) $$folder/$$cell.netgen </dev/null > $$folder/netgen.out 2>&1; \
 	done
 	tclsh checker/check_layout.tcl $(EXAMPLES)
 

@@ -14,9 +14,16 @@ foreach top $env(NATRIM_TOPS) {
 
     # hierarchical extraction for devices, flat geometry for rings
     load $top
+    feedback clear
     extract do capacitance
     extract do coupling
     extract all
+
+    # Magic's extraction warnings, a label on two pieces among them, are
+    # kept for the checker instead of the console
+    file delete $top.feedback
+    feedback save $top.feedback
+
     ext2spice lvs
     ext2spice -o $top.spice
     flatten ${top}_flat

@@ -10,7 +10,8 @@ The plan in the NATRIM architecture was examined before any design work in
 three readings, covering normal operation, limits and mode changes, and the
 budgets. The NATRIM plan review records the findings R1 to R10, each with the
 fix that went into the plan or the reason for none. A second review of the plan
-added the cases S1 to S5.
+added the cases S1 to S5. A probe of the layout checker with cells drawn
+outside the project found the classes C1 to C6.
 
 1. Findings of the plan review
 ------------------------------
@@ -123,8 +124,10 @@ comparator do not, so most of these tests are not built yet.
        anything but taps of the required kind and net. The reference cells
        ``ring_gap``, ``no_ring``, ``ring_wrong_net`` and ``ring_neighbour``
        in ``tests/cases`` fail it, and the planted fault
-       ``removed_guard_ring`` fails ``make check-layout``. The DDA's own
-       block record is not built yet.
+       ``removed_guard_ring`` fails ``make check-layout``. A tap counts only
+       where it is connected to the block's port of the ring's net, as
+       finding C1 below describes. The DDA's own block record is not built
+       yet.
    * - R6
      - The kit reports too little thermal noise for a parked thick-oxide
        switch. Check runs gave 0.72 to 0.76 of 4kT/R for ``nfet_g5v0d10v5``,
@@ -251,7 +254,8 @@ table gives each case with the rule that its part must meet once it is built.
        chop bench. A ripple-reduction circuit is designed into the DDA before
        its layout.
      - ``ripple_mv`` of the chop bench over 30 mismatch samples.
-     - Not built yet. Listed on the pending list.
+     - Not built yet. The locked ``output_ripple`` row now holds its limit
+       over the 30 samples. Listed on the pending list.
    * - S5
      - The supply range reaches 3.6 V, but no run goes above 3.3 V. The seven
        corners are at 3.3 V and the crossing runs add 3.0 V only. A start-up
@@ -264,3 +268,90 @@ table gives each case with the rule that its part must meet once it is built.
        3.6 V against the same limits.
      - ``make crossings``.
      - Not built yet. Listed on the pending list.
+
+3. Findings of the checker probe
+--------------------------------
+
+A probe of the layout checker with cells drawn outside the project found six
+classes of fault that it passed. Each was mended at its cause, and each class
+has a failing and a passing reference cell in ``tests/cases``, drawn by plain
+Magic rectangles and run by ``tests/checker_cases.test``. The unit tests of
+``tests/checker.test`` hold every limit on both sides. The table gives each
+class with its fix and the cells that cover it. Every cell listed gets its
+expected verdicts in the run of ``tests/all.tcl`` for this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 30 24 14
+
+   * - No.
+     - Failing case
+     - Fix
+     - Reference cells
+     - Status
+   * - C1
+     - Nets were taken from label text. A bare tap with a VSS label, a ring
+       with its own VSS pin but no strap, and a metal 3 roof without vias
+       that carried a VSS label all passed. Magic's warning of a label on
+       two unconnected nodes was dropped.
+     - Nets come from the connectivity of the flattened layout. A piece is
+       named only by a port of the top cell, a cell's node is mapped to its
+       piece through its placement, and rings, shields and dummy gates must
+       sit on the block's own net. One label on two unconnected pieces,
+       in an extraction or in the flattened layout, is an error that names
+       both places. Magic's extraction warnings are saved and read, and
+       only the missing terminal of a shorted dummy is let through.
+     - ``ring_bare_tap``, ``ring_unstrapped``, ``roof_no_vias`` and
+       ``label_two_pieces`` fail. ``ring_strapped_wide``, ``shield_joined``
+       and the redrawn ``good_abba`` and ``full_shield`` pass.
+     - Mended.
+   * - C2
+     - Dummy size was not read. A dummy of 0.5 µm length beside fingers of
+       1 µm passed.
+     - The dummy rule holds each dummy to the W and L of the nearest
+       finger in its row.
+     - ``dummy_short`` fails, ``dummy_matched`` passes.
+     - Mended.
+   * - C3
+     - A cell placed twice was judged once, with one extent per cell name.
+       One copy ringed and one bare gave a verdict that followed the order
+       of placement.
+     - Every placement is judged on its own and named by its instance when
+       the cell is placed more than once.
+     - ``twice_ringed_first`` and ``twice_bare_first`` fail the bare copy in
+       either order, ``twice_both_ringed`` passes with the second copy
+       mirrored.
+     - Mended.
+   * - C4
+     - The record was trusted. A block record that listed an unplaced cell
+       passed, as did an intent record that named a device the layout does
+       not hold. A misspelt key made the centroid, order and dummy rules skip.
+       A record ran as Tcl in the checker's own interpreter.
+     - Records are read in a safe interpreter that holds only ``list`` and a
+       ``dict`` that can only create, under a command count. Every key that a
+       rule reads is checked, and a missing or unknown key is an error that
+       names the key and the record. Every listed cell must be placed, every
+       recorded device must be found with its model, W, L and count, and a
+       placed cell that needs a ring must have a group in the block record.
+     - ``unplaced_cell``, ``phantom_finger`` and ``ungrouped_pair`` fail.
+       ``misspelt_key``, ``record_redefines_rule`` and ``truncated_record``
+       stop the checker. ``eight_fingers`` passes.
+     - Mended.
+   * - C5
+     - The inventory compared each extraction with a copy of itself.
+     - ``make check-layout`` runs netgen on the extraction against the
+       schematic netlist, and the checker compares its own device count of
+       each model with the schematic column of netgen's summary. A count
+       that differs from netgen's reading of the extraction is an error.
+     - ``inventory_missing_device`` and ``inventory_extra_device`` fail,
+       ``inventory_counted`` passes.
+     - Mended.
+   * - C6
+     - The chopper quad's crossings were only in its record.
+     - The crossings rule counts, on the drawn metal of the flattened layout
+       inside each quad placement, the overlaps of every signal line with CK
+       and with CKB on other metal layers. Counts must be equal and areas
+       within 1 %.
+     - ``quad_extra_crossing`` and ``quad_wide_clock`` fail,
+       ``quad_symmetric`` and the mirrored ``quad_symmetric_other`` pass.
+     - Mended.

@@ -246,12 +246,13 @@ proc natrim::resistor_array_plan {params} {
 proc natrim::resistor_array_record {plan} {
     set params [dict get $plan params]
     set y [format %.4f [expr {[dict get $plan top] / 2000.0}]]
+    set body [format %.3f [expr {([dict get $params l_nm] - [resistor_array_rule body_short]) / 1000.0}]]
     set units {}
     set dummies {}
     set order {}
     foreach column [dict get $plan columns] {
         set entry [dict create name [dict get $column name] material [dict get $column material] \
-            device [dict get $column device] \
+            device [dict get $column device] l $body \
             x [format %.4f [expr {[dict get $column x] / 1000.0}]] y $y \
             top [dict get $column top] bottom [dict get $column bottom]]
         if {[dict get $column kind] eq "D"} {

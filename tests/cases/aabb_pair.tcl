@@ -2,27 +2,23 @@
 # aabb_pair.tcl    pair drawn AABB while its record says ABBA
 # ======================================================================
 
-# the diffusion breaks between the A and B halves so that every finger
-# keeps its own source and drain nets
-ref_cell aabb_pair_pair
-ref_rect mvndiff 0 0 5500 2000
-ref_rect mvndiff 5800 0 11300 2000
-foreach x {1000 2500 4000 6800 8300 9800} gate {VSS GA GA GB GB VSS} {
-    ref_gate $x $gate
-}
-foreach x {0 1500 3000 4500 5800 7300 8800 10300} net {VSS DA S DA DB S DB VSS} {
-    ref_region $x $net
-}
-ref_save aabb_pair_pair
-ref_record aabb_pair_pair [ref_abba_record aabb_pair_pair]
+# The diffusion breaks between the A and B halves so that every finger
+# keeps the source and drain nets of the ABBA record.
+set pair [ref_abba_pair aabb_pair_pair [dict create \
+    order   {D A A B B D} \
+    gates   {VSS GA GA GB GB VSS} \
+    regions {VSS DA S {DA DB} S DB VSS} \
+    record  [dict create \
+        order     {{D A B B A D}} \
+        fingers   $ref_abba_fingers \
+        centroids {A {5.65 1} B {5.65 1}}] \
+]]
+ref_ring_cell aabb_pair_ring VSS {box {-1000 -1500 12300 4300}}
 
-ref_cell aabb_pair_ring
-ref_ring -1000 -1500 12300 3500 VSS
-ref_save aabb_pair_ring
-ref_record aabb_pair_ring {dict create cell aabb_pair_ring primitive guard_ring ring {kind ptap net VSS}}
-
-ref_record aabb_pair {dict create cell aabb_pair primitive block cells {aabb_pair_pair aabb_pair_ring} groups {{cell aabb_pair_pair band {0 3}}}}
+ref_block_record aabb_pair {aabb_pair_pair aabb_pair_ring} {{cell aabb_pair_pair band {0 3}}}
 ref_cell aabb_pair
 ref_place aabb_pair_pair
 ref_place aabb_pair_ring
+ref_strap VSS metal1 {*}[dict get $ref_abba_ring strap]
+ref_ports $pair {DA DB GA GB S}
 ref_save aabb_pair

@@ -2,14 +2,13 @@
 # good_abba.tcl    ABBA pair with end dummies in a closed ring
 # ======================================================================
 
-ref_abba_pair good_abba_pair
-ref_cell good_abba_ring
-ref_ring -1000 -1500 11000 3500 VSS
-ref_save good_abba_ring
-ref_record good_abba_ring {dict create cell good_abba_ring primitive guard_ring ring {kind ptap net VSS}}
+set pair [ref_abba_pair good_abba_pair]
+ref_ring_cell good_abba_ring VSS
 
-ref_record good_abba {dict create cell good_abba primitive block cells {good_abba_pair good_abba_ring} groups {{cell good_abba_pair band {0 3}}}}
+ref_block_record good_abba {good_abba_pair good_abba_ring} {{cell good_abba_pair band {0 3}}}
 ref_cell good_abba
 ref_place good_abba_pair
 ref_place good_abba_ring
+ref_strap VSS metal1 {*}[dict get $ref_abba_ring strap]
+ref_ports $pair {DA DB GA GB S}
 ref_save good_abba

@@ -2,9 +2,10 @@
 # no_ring.tcl    ABBA pair with no ring at all
 # ======================================================================
 
-ref_abba_pair no_ring_pair
+set pair [ref_abba_pair no_ring_pair]
 
-ref_record no_ring {dict create cell no_ring primitive block cells {no_ring_pair} groups {{cell no_ring_pair band {0 3}}}}
+ref_block_record no_ring {no_ring_pair} {{cell no_ring_pair band {0 3}}}
 ref_cell no_ring
 ref_place no_ring_pair
+ref_ports $pair {DA DB GA GB S VSS}
 ref_save no_ring

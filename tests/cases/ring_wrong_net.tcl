@@ -2,14 +2,13 @@
 # ring_wrong_net.tcl    ABBA pair in a closed ring on VDD
 # ======================================================================
 
-ref_abba_pair ring_wrong_net_pair
-ref_cell ring_wrong_net_ring
-ref_ring -1000 -1500 11000 3500 VDD
-ref_save ring_wrong_net_ring
-ref_record ring_wrong_net_ring {dict create cell ring_wrong_net_ring primitive guard_ring ring {kind ptap net VSS}}
+set pair [ref_abba_pair ring_wrong_net_pair]
+ref_ring_cell ring_wrong_net_ring VDD
 
-ref_record ring_wrong_net {dict create cell ring_wrong_net primitive block cells {ring_wrong_net_pair ring_wrong_net_ring} groups {{cell ring_wrong_net_pair band {0 3}}}}
+ref_block_record ring_wrong_net {ring_wrong_net_pair ring_wrong_net_ring} {{cell ring_wrong_net_pair band {0 3}}}
 ref_cell ring_wrong_net
 ref_place ring_wrong_net_pair
 ref_place ring_wrong_net_ring
+ref_strap VDD metal1 11200 1000 12000 1500
+ref_ports $pair {DA DB GA GB S VSS}
 ref_save ring_wrong_net

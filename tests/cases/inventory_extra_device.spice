@@ -1,0 +1,13 @@
+* NATRIM checker case inventory_extra_device
+* ======================================================================
+* inventory_extra_device.spice    ABBA pair with one dummy at each end
+* ======================================================================
+
+.subckt inventory_extra_device DA DB GA GB S VSS
+XD2  DA  VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XA1  DA  GA  S   VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XB1  DB  GB  S   VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XB2  DB  GB  S   VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XA2  DA  GA  S   VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XD3  DA  VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+.ends

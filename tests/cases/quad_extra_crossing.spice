@@ -1,0 +1,16 @@
+* quad_extra_crossing chopper quad, two rows of four switches and dummies
+
+.subckt quad_extra_crossing IN1 IN2 OUT1 OUT2 CK CKB VSS
+XS1A OUT1 CK  IN1  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XS1B IN1  CK  OUT1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XS2A IN2  CK  OUT2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XS2B OUT2 CK  IN2  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XS3A OUT2 CKB IN1  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XS3B IN1  CKB OUT2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XS4A IN2  CKB OUT1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XS4B OUT1 CKB IN2  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XD1  IN1  VSS VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XD2  IN2  VSS VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XD3  IN2  VSS VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XD4  IN1  VSS VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+.ends

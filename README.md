@@ -7,7 +7,7 @@ NATRIM holds matched-layout primitives in Magic Tcl for the sky130A 3.3 V thick-
 | Command | What it does |
 |---|---|
 | `make` | builds every layout (`build/gds/`), schematic netlist (`build/netlist/`) and view, runs the layout checker, then runs `signoff run signoff/natrim.toml` |
-| `make check-layout` | extracts every example cell in Magic and holds it to its intent records with `checker/check_layout.tcl` |
+| `make check-layout` | extracts every example cell in Magic, compares its devices with its schematic netlist through netgen, and holds it to its intent records with `checker/check_layout.tcl` |
 | `make test` | builds the layouts and netlists, runs the project's own tests (tcltest, ending in `N passed, N failed`) on them, then runs the same sign-off |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
