@@ -2,6 +2,8 @@
 # check_layout.tcl    holds each drawn cell to its intent record
 # ======================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. primitives natrim.tcl]
+
 namespace eval check {
     variable supplies        {VDD VSS}
     variable centroid_nm     10
@@ -9,7 +11,7 @@ namespace eval check {
     variable shield_coupling 0.80
     variable overlap_limit   0.01
     variable size_nm         0.5
-    variable record_commands 100000
+    variable extractions     {}
     variable rules {placed loose inventory size centroid order dummy ring shield crossings}
 
     # conducting planes of each Magic layer, under every name Magic writes
@@ -98,56 +100,10 @@ proc check::read_text {path what {hint ""}} {
     return $text
 }
 
-# A record is data: it runs in an interpreter that holds only list and a
-# dict that can only create, under a command count, so it can neither
-# define nor call a rule, nor loop.
-proc check::record_interp {} {
-    variable record_commands
-    set interp [interp create -safe]
-    set spaces {::}
-    set commands {}
-    while {[llength $spaces]} {
-        set spaces [lassign $spaces space]
-        lappend spaces {*}[$interp eval [list namespace children $space]]
-        lappend commands {*}[$interp eval [list info commands ${space}::*]]
-    }
-    foreach command $commands {
-        set command ::[string trimleft $command :]
-        if {$command in {::list ::rename}} continue
-        catch {$interp eval [list rename $command {}]}
-    }
-    $interp eval {rename ::rename {}}
-    interp alias $interp dict {} check::record_dict
-    interp limit $interp command -value $record_commands
-    return $interp
-}
-
-proc check::record_dict {args} {
-    if {[lindex $args 0] ne "create"} {
-        error "dict [lindex $args 0] is not allowed, a record may only use dict create"
-    }
-    if {[llength $args] % 2 == 0} {
-        error "dict create needs pairs of keys and values"
-    }
-    return [dict create {*}[lrange $args 1 end]]
-}
-
+# records are read as data by the reader that sits beside their writer
 proc check::read_record {path {hint ""}} {
-    set text [read_text $path "intent record" $hint]
-    if {![info complete $text]} {
-        error "error: intent record $path is cut short; rebuild it with make layout"
-    }
-    set interp [record_interp]
-    try {
-        set failed [catch {$interp eval $text} record]
-    } finally {
-        interp delete $interp
-    }
-    if {$failed} {
-        error "error: intent record $path does not read as data: $record; a record may only hold dict create and list"
-    }
-    if {[catch {dict size $record}] || ![dict exists $record cell] || ![dict exists $record primitive]} {
-        error "error: intent record $path is not a record; it must be a dict with cell and primitive"
+    if {[catch {natrim::read_record $path $hint} record]} {
+        error "error: $record"
     }
     check_record $path $record
     return $record
@@ -1591,12 +1547,22 @@ proc check::extents_by_model {use top_ext geometry devices} {
     return $extents
 }
 
+# each extraction is read once per block
+proc check::cell_ext {folder cell} {
+    variable extractions
+    set path [file join $folder $cell.ext]
+    if {![dict exists $extractions $path]} {
+        dict set extractions $path [read_ext $path]
+    }
+    return [dict get $extractions $path]
+}
+
 # kit devices of a cell and every cell below it
 proc check::device_counts {folder cell {depth 0}} {
     if {$depth > 20} {
         error "error: the cells under $cell nest too deep"
     }
-    set ext [read_ext [file join $folder $cell.ext]]
+    set ext [cell_ext $folder $cell]
     set counts {}
     foreach device [dict get $ext devices] {
         dict incr counts [dict get $device model]
@@ -1628,7 +1594,8 @@ proc check::block {top folder intent {only {}}} {
     if {[dict get $block cell] ne $top} {
         error "error: the block record [file join $intent $top.tcl] names cell [dict get $block cell], not $top"
     }
-    set top_ext [read_ext [file join $folder $top.ext]]
+    variable extractions {}
+    set top_ext [cell_ext $folder $top]
     set scale [dict get $top_ext scale]
     set layout [flat_layout [read_mag [file join $folder ${top}_flat.mag]]]
     set results {}
@@ -1681,7 +1648,7 @@ proc check::block {top folder intent {only {}}} {
         if {![dict exists $records $cell]} {
             dict set records $cell [read_record [file join $intent $cell.tcl] \
                 "the primitive that draws $cell writes it; rebuild with make layout"]
-            set ext [read_ext [file join $folder $cell.ext]]
+            set ext [cell_ext $folder $cell]
             set geometry [read_mag [file join $folder $cell.mag]]
             dict set cell_data $cell [list $ext $geometry]
         }

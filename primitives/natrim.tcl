@@ -5,6 +5,7 @@
 namespace eval natrim {
     variable kit sky130A
     variable intent_dir
+    variable record_commands 100000
     if {![info exists intent_dir]} {
         set intent_dir build/intent
     }
@@ -172,15 +173,62 @@ proc natrim::write_record {cell record} {
     return $path
 }
 
-proc natrim::read_record {path} {
-    if {![file exists $path]} {
-        error "natrim: no intent record at $path"
+# A record is data: it runs in an interpreter that holds only list and a
+# dict that can only create, under a command count, so it can neither
+# define nor call a procedure, nor loop.
+proc natrim::record_interp {} {
+    variable record_commands
+    set interp [interp create -safe]
+    set spaces {::}
+    set commands {}
+    while {[llength $spaces]} {
+        set spaces [lassign $spaces space]
+        lappend spaces {*}[$interp eval [list namespace children $space]]
+        lappend commands {*}[$interp eval [list info commands ${space}::*]]
     }
-    if {[catch {uplevel #0 [list source $path]} record]} {
-        error "natrim: intent record $path does not read: $record"
+    foreach command $commands {
+        set command ::[string trimleft $command :]
+        if {$command in {::list ::rename}} continue
+        catch {$interp eval [list rename $command {}]}
+    }
+    $interp eval {rename ::rename {}}
+    interp alias $interp dict {} natrim::record_dict
+    interp limit $interp command -value $record_commands
+    return $interp
+}
+
+proc natrim::record_dict {args} {
+    if {[lindex $args 0] ne "create"} {
+        error "dict [lindex $args 0] is not allowed, a record may only use dict create"
+    }
+    if {[llength $args] % 2 == 0} {
+        error "dict create needs pairs of keys and values"
+    }
+    return [dict create {*}[lrange $args 1 end]]
+}
+
+# the hint says what writes a missing record
+proc natrim::read_record {path {hint ""}} {
+    if {![file exists $path]} {
+        error "no intent record at $path[expr {$hint eq "" ? "" : "; $hint"}]"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![info complete $text]} {
+        error "intent record $path is cut short; rebuild it with make layout"
+    }
+    set interp [record_interp]
+    try {
+        set failed [catch {$interp eval $text} record]
+    } finally {
+        interp delete $interp
+    }
+    if {$failed} {
+        error "intent record $path does not read as data: $record; a record may only hold dict create and list"
     }
     if {[catch {dict size $record}] || ![dict exists $record cell] || ![dict exists $record primitive]} {
-        error "natrim: intent record $path is not a primitive record"
+        error "intent record $path is not a record; it must be a dict with cell and primitive"
     }
     return $record
 }

@@ -337,7 +337,7 @@ test mim-example-3 {metal 4 above every capacitor is only its own top-plate conn
 
 test mim-example-4 {a missing record fails} -body {
     natrim::read_record [file join $scratch no_mim_array.tcl]
-} -returnCodes error -match glob -result {natrim: no intent record at *no_mim_array.tcl}
+} -returnCodes error -match glob -result {no intent record at *no_mim_array.tcl}
 
 test mim-example-5 {a missing layout fails} -body {
     mim_mag_rects [file join $scratch no_mim_array.mag]

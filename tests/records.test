@@ -17,7 +17,7 @@ test records-2 {the written record reads back with the intended order} -constrai
 
 test records-3 {a missing record fails} -body {
     natrim::read_record [file join $scratch no_such_record.tcl]
-} -returnCodes error -match glob -result {natrim: no intent record at *no_such_record.tcl}
+} -returnCodes error -match glob -result {no intent record at *no_such_record.tcl}
 
 test records-4 {a garbled record fails} -body {
     set path [file join $scratch garbled.tcl]
@@ -25,7 +25,7 @@ test records-4 {a garbled record fails} -body {
     puts $channel [format {dict create cell %sunclosed} \x7b]
     close $channel
     natrim::read_record $path
-} -returnCodes error -match glob -result {natrim: intent record *garbled.tcl does not read: *}
+} -returnCodes error -match glob -result {intent record *garbled.tcl is cut short*}
 
 test records-5 {a record that is not a primitive's fails} -body {
     set path [file join $scratch other.tcl]
@@ -33,4 +33,4 @@ test records-5 {a record that is not a primitive's fails} -body {
     puts $channel "dict create name x"
     close $channel
     natrim::read_record $path
-} -returnCodes error -match glob -result {natrim: intent record *other.tcl is not a primitive record}
+} -returnCodes error -match glob -result {intent record *other.tcl is not a record*}
