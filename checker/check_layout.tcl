@@ -1434,7 +1434,7 @@ proc check::netgen_inventory {path} {
             }
         }
     }
-    if {![dict size $inventory] && ![regexp {has no elements} $text]} {
+    if {![dict size $inventory]} {
         error "error: $path holds no subcircuit summary"
     }
     return $inventory
@@ -1489,9 +1489,6 @@ proc check::view_counts {inventory view cell {depth 0}} {
 proc check::inventory_rule {top counts inventory} {
     set schematic [view_counts $inventory schematic $top]
     if {$schematic eq ""} {
-        if {![dict size $counts] && ![dict size $inventory]} {
-            return [list pass "inventory $top: no device drawn and none in the schematic"]
-        }
         error "error: netgen's report has no summary of the schematic of $top"
     }
     set schematic [lindex $schematic 0]

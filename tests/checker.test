@@ -556,6 +556,10 @@ test checker-inventory-7 {a report without a summary fails} -body {
     check::netgen_inventory [write_file empty.netgen "Netlists do not match.\n"]
 } -returnCodes error -match glob -result {error: *empty.netgen holds no subcircuit summary}
 
+test checker-inventory-9 {a netgen run that checked nothing fails} -body {
+    check::netgen_inventory [write_file unchecked.netgen "Final result: Verify:  cell a.spice has no elements and/or nodes.  Not checked.\n"]
+} -returnCodes error -match glob -result {error: *unchecked.netgen holds no subcircuit summary}
+
 test checker-inventory-8 {a garbled summary line fails} -body {
     check::netgen_inventory [write_file garbled.netgen "Subcircuit summary:\nCircuit 1: a |Circuit 2: a\nsky130_fd_pr__nfet (x) |sky130_fd_pr__nfet (1)\n"]
 } -returnCodes error -match glob -result {error: *garbled.netgen: unparsed summary line: *}

@@ -393,3 +393,24 @@ proc ref_route {cell {settings {}}} {
     ref_record $cell [list dict create cell $cell primitive shielded_route signal SIG shield VSS \
         layers {below m1 side m2 above m3}]
 }
+
+# A shield case: the route sits 10 um below the standard pair in its
+# ring, so that the block holds devices for netgen to count. The ring's
+# left side runs down in metal 1 into the route's floor to share VSS,
+# and the pair's VSS bus is strapped to the ring as in good_abba.
+proc ref_shield_case {name {settings {}}} {
+    ref_route ${name}_route $settings
+    set pair [ref_abba_pair ${name}_pair]
+    ref_ring_cell ${name}_ring VSS
+    ref_block_record $name [list ${name}_route ${name}_pair ${name}_ring] \
+        [list [list cell ${name}_pair band {0 3}]]
+    ref_cell $name
+    ref_place ${name}_route 0 -10000
+    ref_place ${name}_pair
+    ref_place ${name}_ring
+    ref_strap SIG metal2 0 -10000 400 -9600
+    ref_strap VSS metal1 -1500 -9000 -500 -1500
+    ref_rect metal1 {*}[dict get $::ref_abba_ring strap]
+    ref_ports $pair {DA DB GA GB S}
+    ref_save $name
+}
