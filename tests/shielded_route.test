@@ -237,8 +237,7 @@ test shielded_route-cover-8 {an erased roof can't be measured} -body {
 # Extraction of a drawn route
 # ----------------------------------------------------------------------
 
-# signoff's lvs refuses a schematic that holds no device, so this check
-# stands in for it on the route's nets
+# the route's own nets, apart from the example's LVS through its inverters
 test shielded_route-extract-1 {the route extracts as SIG and one shield net on three metals} -constraints magic -body {
     set records [magic_draw $route_folder {
         {natrim::shielded_route {cell ext_route path {{0 0} {20 0} {20 10} {30 10}}}}
