@@ -342,7 +342,9 @@ expected verdicts in the run of ``tests/all.tcl`` for this change.
      - ``make check-layout`` runs netgen on the extraction against the
        schematic netlist, and the checker compares its own device count of
        each model with the schematic column of netgen's summary. A count
-       that differs from netgen's reading of the extraction is an error.
+       that differs from netgen's reading of the extraction is an error, and
+       so is a netgen run that checked nothing. The shield cases therefore
+       hold a ringed pair beside the route.
      - ``inventory_missing_device`` and ``inventory_extra_device`` fail,
        ``inventory_counted`` passes.
      - Mended.
