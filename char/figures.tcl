@@ -164,6 +164,35 @@ proc natrim::figures::simulate {path text prefix args} {
     return $output
 }
 
+# Runs decks side by side, one ngspice process each. Every run is a list
+# of the deck path, its text and the condition that names it in an error.
+# Returns what each run printed, in the order of the runs.
+proc natrim::figures::simulate_all {runs prefix} {
+    set started {}
+    foreach run $runs {
+        lassign $run path text condition
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend started [open |[list ngspice -b $path 2>@1] r] $condition
+    }
+    set outputs {}
+    set failures {}
+    foreach {channel condition} $started {
+        set output [read $channel]
+        if {[catch {close $channel}]} {
+            set tail [join [lrange [split $output \n] end-9 end] \n]
+            lappend failures "$prefix: ngspice failed on $condition\n$tail"
+        }
+        lappend outputs $output
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $outputs
+}
+
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------

@@ -141,7 +141,13 @@ comparator do not, so most of these tests are not built yet.
        can only read high, and a NaN fails the run.
      - Noise bench. A unit test that compares the bound with a run in which
        each switch is replaced by a poly resistor of the same value.
-     - Not built yet. Comes with the noise bench on the DDA schematic.
+     - The switch budget is held by ``make switch-ron`` in ``make test``,
+       at every locked corner and over 3.0 V to 3.6 V and −40 °C to 125 °C
+       at tt, ss and ff. Every form is worst at ss, 3.0 V and 125 °C, where
+       the NMOS switch of 2 × 10/0.5 um gave 608 Ω, the PMOS switch of
+       4 × 10/0.5 um in a pin-tied well 603 Ω and the transmission gate
+       489 Ω (Chopper switch on-resistance, section 4). The noise bench is
+       not built yet and comes with the DDA schematic.
    * - R7
      - Two readings expected an NMOS input switch at 1.65 V common mode to be
        nearly off at ss −40 °C and off at 3.0 V. A check run refuted this, as
@@ -155,9 +161,9 @@ comparator do not, so most of these tests are not built yet.
      - ``chopper_quad`` draws the NMOS form and the PMOS form in a pin-tied
        well. A transmission gate is placed as an NMOS and a PMOS quad with
        the clocks swapped. ``make switch-ron`` gave 449 Ω at ss −40 °C,
-       3.0 V and 1.5 V common mode for the NMOS example switch of W/L
-       20/0.5 (``doc/switch_ron.rst``). The crossing study is not built yet
-       and comes after the DDA layout.
+       3.0 V and 1.5 V common mode for the NMOS switch of two 10/0.5 um
+       fingers (Chopper switch on-resistance, section 2). The crossing study
+       is not built yet and comes after the DDA layout.
    * - R8
      - Doubling one chopper switch may not move the offset past its limit.
        Charge injection shifts it by 0.1 to 3 µV at the input choppers and at
