@@ -166,6 +166,7 @@ proc natrim::logic_threshold::device_deck {text devices} {
 # The probed devices must sit at the inverter's bias, so that a stale
 # name in the deck cannot pass with a neighbour's values.
 proc natrim::logic_threshold::check_bias {figures} {
+    natrim::figures::require $figures {supply inv_threshold nmos_vgs pmos_vgs} logic_threshold
     set supply [dict get $figures supply]
     set input [dict get $figures inv_threshold]
     set expected [dict create nmos $input pmos [expr {$supply - $input}]]

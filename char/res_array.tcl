@@ -15,8 +15,14 @@ namespace eval natrim::res_array {
     # figure suffix and temperature in C
     variable temperatures {m40 -40 27 27 125 125}
 
-    variable limit 10.0
-    variable bias  1e-3
+    # resistance in %, tc in /K, bias in V
+    variable limit    10.0
+    variable tc_limit 1e-6
+    variable bias     1e-3
+
+    # ngspice drops tc1 and tc2 of a resistor whose value is an expression
+    # of node voltages. The xhigh_po body is such a resistor.
+    variable flat_bodies {xhigh}
 
     # Model terms of the kit's sky130_fd_pr__res_xhigh_po and
     # sky130_fd_pr__res_high_po at tt, where sw_polycd is 0 and
@@ -77,19 +83,29 @@ proc natrim::res_array::temperature_factor {tc1 tc2 tnom celsius} {
     return [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
 }
 
-# body and end resistance of one unit, at tnom when celsius is empty
-proc natrim::res_array::unit_parts {material length {celsius {}}} {
+# Body and end resistance of one unit, at tnom when celsius is empty.
+# The ngspice view holds the flat bodies at their tnom value, as the
+# simulator does, and the model view follows every tc1 and tc2.
+proc natrim::res_array::unit_parts {material length {celsius {}} {view model}} {
     variable models
     variable width
     variable crowding
     variable crowding_width
+    variable flat_bodies
     if {![dict exists $models $material]} {
         error "res_array: no model terms for material '$material'"
+    }
+    if {$view ni {model ngspice}} {
+        error "res_array: view must be model or ngspice, got '$view'"
     }
     if {![natrim::figures::is_number $length] || $length <= 0.0} {
         error "res_array: unit length must be a positive number, got '$length'"
     }
     dict with models $material {}
+    if {$view eq "ngspice" && $material in $flat_bodies} {
+        set body_tc1 0.0
+        set body_tc2 0.0
+    }
     set body_width [expr {$width - $width_loss - $crowding * max($crowding_width - $width, 0.0)}]
     set body [expr {$sheet * ($length + $length_change) / $body_width}]
     set head [expr {$heads * $head_numerator / ($body_width + $head_width)}]
@@ -101,8 +117,8 @@ proc natrim::res_array::unit_parts {material length {celsius {}}} {
         tc [expr {($body * $body_tc1 + $head * $head_tc1) / ($body + $head)}]]
 }
 
-proc natrim::res_array::unit_resistance {material length {celsius {}}} {
-    set parts [unit_parts $material $length $celsius]
+proc natrim::res_array::unit_resistance {material length {celsius {}} {view model}} {
+    set parts [unit_parts $material $length $celsius $view]
     return [expr {[dict get $parts body] + [dict get $parts head]}]
 }
 
@@ -114,11 +130,11 @@ proc natrim::res_array::record_units {record} {
     return $units
 }
 
-proc natrim::res_array::hand_resistance {record celsius} {
+proc natrim::res_array::hand_resistance {record celsius {view model}} {
     set length [dict get $record params l]
     set total 0.0
     foreach unit [record_units $record] {
-        set value [unit_resistance [dict get $unit material] $length $celsius]
+        set value [unit_resistance [dict get $unit material] $length $celsius $view]
         if {[dict get $record connection] eq "series"} {
             set total [expr {$total + $value}]
         } else {
@@ -144,6 +160,18 @@ proc natrim::res_array::hand_tc {record} {
         set sum [expr {$sum + $weight}]
     }
     return [expr {$weighted / $sum}]
+}
+
+# tc over the deck's temperatures as ngspice shows it, for the check
+# against the simulated tc
+proc natrim::res_array::ngspice_tc {record} {
+    variable temperatures
+    set cold [dict get $temperatures m40]
+    set room [dict get $temperatures 27]
+    set hot  [dict get $temperatures 125]
+    set span [expr {$hot - $cold}]
+    set rise [expr {[hand_resistance $record $hot ngspice] - [hand_resistance $record $cold ngspice]}]
+    return [expr {$rise / ($span * [hand_resistance $record $room ngspice])}]
 }
 
 proc natrim::res_array::simulated_tc {figures} {
@@ -242,10 +270,14 @@ proc natrim::res_array::measure {folder} {
 # one row per check: name, value, limit, pass
 proc natrim::res_array::checks {results} {
     variable limit
+    variable tc_limit
     set simulated [dict get $results figures resistance_27]
     set hand [hand_resistance [dict get $results record] 27]
     set value [natrim::figures::difference $simulated $hand res_array resistance]
-    return [list [list hand_tt_27 $value $limit [expr {abs($value) <= $limit}]]]
+    set gap [expr {[simulated_tc [dict get $results figures]] - [ngspice_tc [dict get $results record]]}]
+    return [list \
+        [list hand_tt_27 $value $limit [expr {abs($value) <= $limit}]] \
+        [list tc_ngspice_gap $gap $tc_limit [expr {abs($gap) <= $tc_limit}]]]
 }
 
 # ----------------------------------------------------------------------
@@ -273,6 +305,7 @@ proc natrim::res_array::report_text {results} {
     variable array
     variable temperatures
     variable limit
+    variable tc_limit
     variable bias
     variable models
     variable devices
@@ -337,16 +370,19 @@ proc natrim::res_array::report_text {results} {
         "" \
         "The table gives the simulated resistance between A and B and the hand value" \
         "of section 4. The difference is the larger value over the smaller, less one," \
-        "and it is positive when the hand value is higher." \
+        "and it is positive when the hand value is higher. The last column is the" \
+        "hand value as ngspice computes it, with the xhigh_po bodies held at tnom" \
+        "(section 5)." \
         ""
     set rows {}
     foreach {suffix celsius} $temperatures {
         set simulated [dict get $figures resistance_$suffix]
         set hand [hand_resistance $record $celsius]
         lappend rows [list "$celsius \u00b0C" [ohms $simulated] [ohms $hand] \
-            [format "%+.2f %%" [natrim::figures::difference $simulated $hand res_array resistance]]]
+            [format "%+.2f %%" [natrim::figures::difference $simulated $hand res_array resistance]] \
+            [ohms [hand_resistance $record $celsius ngspice]]]
     }
-    lappend lines [natrim::figures::table {Temperature "Simulated R" "Hand R" Difference} $rows] ""
+    lappend lines [natrim::figures::table {Temperature "Simulated R" "Hand R" Difference "Hand R, ngspice"} $rows] ""
 
     lappend lines \
         "4. Hand value" \
@@ -404,20 +440,25 @@ proc natrim::res_array::report_text {results} {
         "5. Temperature coefficient" \
         "--------------------------" \
         "" \
+        "ngspice leaves out the model tc1 and tc2 of a resistor whose value is an" \
+        "expression of node voltages. The body of ``sky130_fd_pr__res_xhigh_po`` is" \
+        "such a resistor, so in simulation only its ends and the high_po units change" \
+        "with temperature." \
+        "" \
         "The simulated coefficient is (R(125 \u00b0C) \u2212 R(\u221240 \u00b0C)) / (165 K \u00b7 R(27 \u00b0C))." \
-        "The hand coefficient weights the model tc1 of every body and end by its" \
-        "share of the array resistance at tnom. Both are reported only." \
+        "The ngspice hand coefficient is the same ratio of hand values with the" \
+        "xhigh_po bodies held at tnom and every other body and end on its tc1 and" \
+        "tc2, and it is checked in section 6. The model hand coefficient weights the" \
+        "tc1 of every body and end by its share of the array resistance at tnom, and" \
+        "it is reported only. The coefficients are given below." \
         "" \
         [natrim::figures::table {Source "Temperature coefficient"} [list \
             [list "Simulated, -40 to 125 \u00b0C" [per_kelvin $simulated_tc]] \
-            [list "Hand, from tc1" [per_kelvin $hand_tc]]]] \
+            [list "Hand, ngspice, -40 to 125 \u00b0C" [per_kelvin [ngspice_tc $record]]] \
+            [list "Hand, model tc1" [per_kelvin $hand_tc]]]] \
         "" \
-        "Note that ngspice leaves out the model tc1 and tc2 of a resistor whose value" \
-        "is an expression of node voltages, a limitation reported to the PDK. The body of" \
-        "``sky130_fd_pr__res_xhigh_po`` is such a resistor, so in simulation only its" \
-        "ends and the high_po units change with temperature. A bias whose temperature" \
-        "coefficient rests on xhigh_po must therefore be checked against the hand" \
-        "value, because ngspice will not show it." \
+        "A bias whose temperature coefficient rests on xhigh_po must be checked" \
+        "against the model hand value, because ngspice will not show it." \
         ""
 
     lappend lines \
@@ -425,12 +466,22 @@ proc natrim::res_array::report_text {results} {
         "--------" \
         "" \
         [format "The hand value must lie within %.0f %% of the simulated resistance at 27 \u00b0C." $limit] \
+        [format "The simulated temperature coefficient must lie within %.0f ppm/K of the" [expr {$tc_limit * 1e6}]] \
+        "ngspice hand coefficient. The checks are given below." \
         ""
     set rows {}
     foreach check [checks $results] {
         lassign $check name value check_limit pass
-        lappend rows [list "Hand value at tt, 27 \u00b0C" [format "%+.2f %%" $value] \
-            [format "%.0f %%" $check_limit] [natrim::figures::verdict $pass]]
+        switch -- $name {
+            hand_tt_27 {
+                set row [list "Hand value at tt, 27 \u00b0C" [format "%+.2f %%" $value] [format "%.0f %%" $check_limit]]
+            }
+            tc_ngspice_gap {
+                set row [list "Temperature coefficient, ngspice" [format "%+.3f ppm/K" [expr {$value * 1e6}]] \
+                    [format "%.0f ppm/K" [expr {$check_limit * 1e6}]]]
+            }
+        }
+        lappend rows [list {*}$row [natrim::figures::verdict $pass]]
     }
     lappend lines [natrim::figures::table {Check Value Limit Result} $rows]
     return "[join $lines \n]\n"
@@ -452,6 +503,7 @@ proc natrim::res_array::main {} {
     }
     puts [format "%-22s = %.6g" hand_27 [hand_resistance $record 27]]
     puts [format "%-22s = %.6g" tc_simulated [simulated_tc [dict get $results figures]]]
+    puts [format "%-22s = %.6g" tc_ngspice [ngspice_tc $record]]
     puts [format "%-22s = %.6g" tc_hand [hand_tc $record]]
 
     natrim::figures::write_report $report [report_text $results]

@@ -202,6 +202,79 @@ test logic_threshold-hand-4 {a zero beta is not used} -body {
     natrim::logic_threshold::square_law_threshold 0.8 0.8 0 1e-4 3.3
 } -returnCodes error -result {logic_threshold: NMOS beta must be a positive number, got '0'}
 
+# r = sqrt(1e-4 / 4e-4) = 0.5 and Vm = (0.8 + 0.5 * (3.3 - 0.9)) / 1.5 =
+# 1.3333 V for either sign of VTP. Without the root r is 0.25 and Vm falls
+# to 1.4 / 1.25 = 1.12 V.
+test logic_threshold-hand-6 {known threshold for a PMOS at a quarter of the NMOS beta} -body {
+    lmap vtp {0.9 -0.9} {
+        format %.4f [natrim::logic_threshold::square_law_threshold 0.8 $vtp 4e-4 1e-4 3.3]
+    }
+} -result {1.3333 1.3333}
+
+# T / tnom = 600 / 300 = 2, so u0(T) = 0.05 / 2 = 0.025, ua(T) = 2e-9 and
+# ub(T) = 2.5e-18. E = (1.5 + 0.5) / 1e-8 = 2e8 V/m gives ua(T) E = 0.4 and
+# ub(T) E^2 = 0.1, so the mobility is 0.025 / 1.5 = 1.6667e-2 m2/Vs.
+proc mobility_figures {device sign} {
+    set figures [dict create]
+    foreach {name value} [list vgs [expr {$sign * 1.5}] vth [expr {$sign * 0.5}] toxe 1e-8 tnom 300.0 \
+            u0 0.05 ute -1.0 ua 1e-9 ub 1e-18 ua1 1e-9 ub1 1.5e-18] {
+        dict set figures ${device}_$name $value
+    }
+    return $figures
+}
+
+test logic_threshold-hand-7 {known mobility, the PMOS from magnitudes} -body {
+    list [format %.4e [natrim::logic_threshold::mobility [mobility_figures nmos 1] nmos 600.0]] \
+         [format %.4e [natrim::logic_threshold::mobility [mobility_figures pmos -1] pmos 600.0]]
+} -result {1.6667e-02 1.6667e-02}
+
+# Cox = 3.9 * 8.8541878e-12 / 1e-8 = 3.4531e-3 F/m2 and Weff / Leff = 4, so
+# beta = 0.05 * 3.4531e-3 * 4 = 6.9063e-4 A/V2.
+test logic_threshold-hand-8 {known beta} -body {
+    set figures {pmos_epsrox 3.9 pmos_toxe 1e-8 pmos_weff 2e-6 pmos_leff 0.5e-6}
+    format %.4e [natrim::logic_threshold::beta $figures pmos 0.05]
+} -result 6.9063e-04
+
+# ----------------------------------------------------------------------
+# Bias of the probed devices
+# ----------------------------------------------------------------------
+# the inverter switches at 1.5 V, so the NMOS sees 1.5 V and the PMOS 1.8 V
+proc bias_figures {nmos pmos} {
+    return [dict create supply 3.3 inv_threshold 1.5 nmos_vgs $nmos pmos_vgs $pmos]
+}
+
+test logic_threshold-bias-1 {NMOS VGS 19 mV above or below the input passes} -body {
+    lmap nmos {1.519 1.481} {
+        dict get [natrim::logic_threshold::check_bias [bias_figures $nmos -1.8]] nmos_vgs
+    }
+} -result {1.519 1.481}
+
+test logic_threshold-bias-2 {NMOS VGS 21 mV above the input fails} -body {
+    natrim::logic_threshold::check_bias [bias_figures 1.521 -1.8]
+} -returnCodes error -result {logic_threshold: NMOS VGS is 1.5210 V, not 1.5000 V as at the inverter threshold}
+
+test logic_threshold-bias-3 {NMOS VGS 21 mV below the input fails} -body {
+    natrim::logic_threshold::check_bias [bias_figures 1.479 -1.8]
+} -returnCodes error -result {logic_threshold: NMOS VGS is 1.4790 V, not 1.5000 V as at the inverter threshold}
+
+test logic_threshold-bias-4 {PMOS |VGS| 19 mV above or below VDD less the input passes} -body {
+    lmap pmos {-1.819 -1.781} {
+        dict get [natrim::logic_threshold::check_bias [bias_figures 1.5 $pmos]] pmos_vgs
+    }
+} -result {-1.819 -1.781}
+
+test logic_threshold-bias-5 {PMOS |VGS| 21 mV above VDD less the input fails} -body {
+    natrim::logic_threshold::check_bias [bias_figures 1.5 -1.821]
+} -returnCodes error -result {logic_threshold: PMOS VGS is 1.8210 V, not 1.8000 V as at the inverter threshold}
+
+test logic_threshold-bias-6 {PMOS |VGS| 21 mV below VDD less the input fails} -body {
+    natrim::logic_threshold::check_bias [bias_figures 1.5 -1.779]
+} -returnCodes error -result {logic_threshold: PMOS VGS is 1.7790 V, not 1.8000 V as at the inverter threshold}
+
+test logic_threshold-bias-7 {a run without the PMOS VGS fails} -body {
+    natrim::logic_threshold::check_bias [dict remove [bias_figures 1.5 -1.8] pmos_vgs]
+} -returnCodes error -result {logic_threshold: no figure pmos_vgs}
+
 # ----------------------------------------------------------------------
 # Comparison limit
 # ----------------------------------------------------------------------

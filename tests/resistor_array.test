@@ -34,6 +34,31 @@ proc res_array_results {} {
     return $result
 }
 
+# Top cell, then the resistor bodies on poly.res (66/13) in all, under
+# urpm (79/20, xhigh_po) and under rpm (86/20, high_po). Bodies are counted
+# as drawn, so a doubled body shows even where it lies on another one.
+proc gds_bodies {path} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "resistor_array: PYTHON_EXE is not set, so the GDS cannot be read"
+    }
+    set script {
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+
+def region(layer, datatype):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+bodies = region(66, 13)
+print(top.name, bodies.count(), bodies.interacting(region(79, 20)).count(),
+      bodies.interacting(region(86, 20)).count())
+}
+    return [exec $::env(PYTHON_EXE) -c $script $path 2>@1]
+}
+
 proc write_scratch {name text} {
     set path [file join $::scratch $name]
     set channel [open $path w]
@@ -193,9 +218,9 @@ test resistor_array-example-1 {the example record holds its order and dummies} -
     list [dict get $record order] [llength [dict get $record dummies]] [dict get $record ring]
 } -result {{{D xhigh high high xhigh D}} 2 {kind ptap net VSS}}
 
-test resistor_array-example-2 {the example layout was written} -body {
-    expr {[file size [file join $root build gds natrim_resistor_array_ex.gds]] > 0}
-} -result 1
+test resistor_array-example-2 {the example GDS holds four units and two dummies on the resistor layers} -body {
+    gds_bodies [file join $root build gds natrim_resistor_array_ex.gds]
+} -result {natrim_resistor_array_ex 6 4 2}
 
 # ----------------------------------------------------------------------
 # Resistance figures
@@ -236,11 +261,30 @@ test res_array-hand-5 {a record without units fails} -body {
     natrim::res_array::hand_resistance {cell probe devices {} connection series params {l 4}} 27
 } -returnCodes error -result {res_array: record of probe holds no units}
 
+set example_mix [dict create cell probe connection series params {l 4} \
+    devices {{material xhigh} {material high} {material high} {material xhigh}}]
+
 test res_array-hand-6 {the hand tc1 of the example mix lies between the two materials} -body {
-    set record [dict create cell probe connection series params {l 4} \
-        devices {{material xhigh} {material high} {material high} {material xhigh}}]
-    format %.3e [natrim::res_array::hand_tc $record]
+    format %.3e [natrim::res_array::hand_tc $example_mix]
 } -result -2.036e-03
+
+test res_array-hand-7 {at 125 C ngspice holds the xhigh_po body at tnom and heats its ends and high_po} -body {
+    set xhigh [natrim::res_array::unit_parts xhigh 4 125 ngspice]
+    set high  [natrim::res_array::unit_parts high 4 125 ngspice]
+    list [format %.1f [dict get [natrim::res_array::unit_parts xhigh 4] body]] \
+         [format %.1f [dict get $xhigh body]] [format %.1f [dict get $xhigh head]] \
+         [format %.1f [dict get $high body]]
+} -result {29067.1 29067.1 185.2 4485.2}
+
+# From -40 to 125 C the xhigh_po ends of the mix fall by 65.4 ohm and the
+# high_po bodies rise by 760.4 ohm, so the tc is 695.0 / (165 * 68467.7).
+test res_array-hand-8 {the ngspice hand tc of the example mix} -body {
+    format %.3e [natrim::res_array::ngspice_tc $example_mix]
+} -result 6.152e-05
+
+test res_array-hand-9 {an unknown view fails} -body {
+    natrim::res_array::unit_parts xhigh 4 27 spectre
+} -returnCodes error -result {res_array: view must be model or ngspice, got 'spectre'}
 
 # ----------------------------------------------------------------------
 # Deck and extraction input
@@ -302,9 +346,24 @@ test res_array-run-2 {hand value within 10 % of the extracted array at tt, 27 C}
     set verdict
 } -result within
 
-test res_array-run-3 {the temperature coefficients are finite numbers} -body {
+test res_array-run-3 {simulated tc within 1 ppm/K of the ngspice hand tc} -body {
     set results [res_array_results]
     set simulated [natrim::res_array::simulated_tc [dict get $results figures]]
-    set hand [natrim::res_array::hand_tc [dict get $results record]]
-    list [expr {abs($simulated) < 1.0}] [expr {abs($hand) < 1.0}]
-} -result {1 1}
+    set hand [natrim::res_array::ngspice_tc [dict get $results record]]
+    if {abs($simulated - $hand) <= $natrim::res_array::tc_limit} {
+        set verdict within
+    } else {
+        set verdict [format "simulated %.4e/K, ngspice hand %.4e/K" $simulated $hand]
+    }
+    set verdict
+} -result within
+
+test res_array-run-4 {the model hand tc of the example record} -body {
+    format %.3e [natrim::res_array::hand_tc [dict get [res_array_results] record]]
+} -result -2.036e-03
+
+test res_array-run-5 {both checks of the run pass} -body {
+    lmap check [natrim::res_array::checks [res_array_results]] {
+        list [lindex $check 0] [lindex $check 3]
+    }
+} -result {{hand_tt_27 1} {tc_ngspice_gap 1}}
