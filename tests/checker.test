@@ -79,6 +79,7 @@ test checker-order-1 {AABB against ABBA fails with both rows named} -body {
 } -result {fail {order c: row 1 reads D A A B B D, meant D A B B A D}}
 
 test checker-dummy-1 {a row without a right dummy fails} -body {
+    set x 0
     set row [lmap name {D A B B A} {finger $name [incr x] 0 VSS}]
     lindex [check::dummy_rule c [list $row] {VSS VSS}] 0
 } -result fail
