@@ -2,8 +2,15 @@
 # extract.tcl    Magic extraction of each block for the checker
 # ======================================================================
 
+# Magic falls back to its minimum technology when the rcfile is missing
+if {[tech name] ne "sky130A"} {
+    puts "extract: Magic has the [tech name] technology, not sky130A. PDK_ROOT must name the folder that holds the sky130A PDK."
+    exit 1
+}
+
 set root [pwd]
 foreach top $env(NATRIM_TOPS) {
+    puts "extract: $top"
     set folder [file join $root build checker $top]
     file delete -force $folder
     file mkdir $folder

@@ -63,6 +63,7 @@ testConstraint magic [expr {[auto_execok magic] ne ""}]
 configure -singleproc 1 -verbose {error} -tmpdir $scratch -outfile $report
 
 foreach suite [lsort [glob -directory $here *.test]] {
+    puts "unit: [file rootname [file tail $suite]]"
     source $suite
 }
 set passed $::tcltest::numTests(Passed)
@@ -82,9 +83,10 @@ foreach {line name} $failures {
 }
 set misses [listed_misses [file join $root signoff pending]]
 set names [lsort -unique $names]
+set listed [lmap name $names {expr {$name in $misses ? $name : [continue]}}]
 set unlisted [lmap name $names {expr {$name in $misses ? [continue] : $name}}]
-if {[llength $names]} {
-    puts "failed: [join $names { }]"
+if {[llength $listed]} {
+    puts "listed miss: [join $listed { }]"
 }
 if {[llength $unlisted]} {
     puts "failed and not listed as a miss: [join $unlisted { }]"
