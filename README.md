@@ -33,13 +33,13 @@ A step that was left out is shown as `not run`.
 
 ## 3. Sign-off and open items
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open-items list in `signoff/pending`. It is the normal state while that list holds rows. No release is cut while the list holds a row. `SIGNOFF FAIL` means that a check failed that is not on the list.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open-items list in `signoff/pending`. It is the normal state while that list holds rows. No release is cut while the list holds a row. `SIGNOFF FAIL` means that a check failed that is not on the list, and `SIGNOFF ERROR` that the configuration could not be read.
 
 A `miss:CASE` row of `signoff/pending` is the project's own. It names an own test case that fails today, with the reason. The case stays in the suite, is printed in the summary as a listed miss, and does not fail CI. A test case that fails without such a row fails CI.
 
 ## 4. Tools
 
-The flow needs Magic, netgen, xschem, ngspice, KLayout, Tcl 8.6 and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which runs the kit's DRC in KLayout and Magic, LVS in netgen, parasitic extraction and the specification's benches.
+The flow needs Magic, netgen, xschem, ngspice, KLayout, Tcl 8.6, the sky130A PDK under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` (python3 when it is unset), which the GDS tests use. It also needs `signoff`, the sign-off command of this machine, which runs the kit's DRC in KLayout and Magic, LVS in netgen, parasitic extraction and the specification's benches.
 
 `make` stops before any tool runs when PDK_ROOT is unset or holds no sky130A, and the Magic scripts stop when Magic has not loaded the sky130A technology. xschem keeps its settings in `$HOME/.xschem`, so `build/home` stands in for an unset or empty HOME.
 
