@@ -130,60 +130,49 @@ proc natrim::figures::include {text pattern netlist prefix} {
 # -condition names the run in the error, and -directory is where ngspice
 # runs, for a deck that includes files by relative path.
 proc natrim::figures::simulate {path text prefix args} {
-    set options [dict create -condition {} -directory {}]
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            error "$prefix: unknown simulate option '$option'"
-        }
-        dict set options $option $value
-    }
-
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set here [pwd]
-    set directory [dict get $options -directory]
-    if {$directory ne ""} {
-        cd $directory
-    }
-    try {
-        set failed [catch {exec ngspice -b $path 2>@1} output]
-    } finally {
-        cd $here
-    }
-    if {$failed} {
-        set message "$prefix: ngspice failed"
-        if {[dict get $options -condition] ne ""} {
-            append message " on [dict get $options -condition]"
-        }
-        set tail [join [lrange [split $output \n] end-9 end] \n]
-        error "$message\n$tail"
-    }
-    return $output
+    return [lindex [simulate_all [list [list $path $text {*}$args]] $prefix] 0]
 }
 
-# Runs decks side by side, one ngspice process each. Every run is a list
-# of the deck path, its text and the condition that names it in an error.
-# Returns what each run printed, in the order of the runs.
+# Runs decks side by side, one ngspice process each. Every run is the
+# deck path and its text, followed by the options of simulate. Returns
+# what each run printed, in the order of the runs.
 proc natrim::figures::simulate_all {runs prefix} {
     set started {}
     foreach run $runs {
-        lassign $run path text condition
+        set options [dict create -condition {} -directory {}]
+        foreach {option value} [lrange $run 2 end] {
+            if {![dict exists $options $option]} {
+                error "$prefix: unknown simulate option '$option'"
+            }
+            dict set options $option $value
+        }
+        lassign $run path text
         file mkdir [file dirname $path]
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel
-        lappend started [open |[list ngspice -b $path 2>@1] r] $condition
+
+        # the child process starts in the current folder
+        set here [pwd]
+        if {[dict get $options -directory] ne ""} {
+            cd [dict get $options -directory]
+        }
+        try {
+            lappend started [open |[list ngspice -b $path 2>@1] r] [dict get $options -condition]
+        } finally {
+            cd $here
+        }
     }
     set outputs {}
     set failures {}
     foreach {channel condition} $started {
         set output [read $channel]
         if {[catch {close $channel}]} {
-            set tail [join [lrange [split $output \n] end-9 end] \n]
-            lappend failures "$prefix: ngspice failed on $condition\n$tail"
+            set message "$prefix: ngspice failed"
+            if {$condition ne ""} {
+                append message " on $condition"
+            }
+            lappend failures "$message\n[join [lrange [split $output \n] end-9 end] \n]"
         }
         lappend outputs $output
     }

@@ -166,19 +166,20 @@ proc natrim::res_array::hand_tc {record} {
 # against the simulated tc
 proc natrim::res_array::ngspice_tc {record} {
     variable temperatures
-    set cold [dict get $temperatures m40]
-    set room [dict get $temperatures 27]
-    set hot  [dict get $temperatures 125]
-    set span [expr {$hot - $cold}]
-    set rise [expr {[hand_resistance $record $hot ngspice] - [hand_resistance $record $cold ngspice]}]
-    return [expr {$rise / ($span * [hand_resistance $record $room ngspice])}]
+    set figures [dict create]
+    foreach {suffix celsius} $temperatures {
+        dict set figures resistance_$suffix [hand_resistance $record $celsius ngspice]
+    }
+    return [simulated_tc $figures]
 }
 
 proc natrim::res_array::simulated_tc {figures} {
+    variable temperatures
+    set span [expr {[dict get $temperatures 125] - [dict get $temperatures m40]}]
     set hot  [dict get $figures resistance_125]
     set cold [dict get $figures resistance_m40]
     set room [dict get $figures resistance_27]
-    return [expr {($hot - $cold) / ($room * 165.0)}]
+    return [expr {($hot - $cold) / ($room * $span)}]
 }
 
 # ----------------------------------------------------------------------

@@ -319,12 +319,10 @@ proc natrim::switch_ron::sort_figures {figures conditions process forms} {
 }
 
 # One deck per process, run side by side, each in its own folder.
-proc natrim::switch_ron::measure {folder {forms {}}} {
+proc natrim::switch_ron::measure {folder} {
     variable deck
     variable limits
-    if {$forms eq ""} {
-        set forms $natrim::switch_ron::forms
-    }
+    variable forms
     natrim::figures::require_pdk switch_ron
     set conditions [conditions [locked_corners [natrim::figures::read_text $limits]]]
     set template [natrim::figures::read_text $deck]
@@ -336,7 +334,7 @@ proc natrim::switch_ron::measure {folder {forms {}}} {
         set netlist [file join $run switch_forms.spice]
         natrim::figures::write_report $netlist [forms_netlist $forms]
         lappend runs [list [file join $run switch_ron_$process.sp] \
-            [process_deck $template $process $conditions $forms $netlist] $process]
+            [process_deck $template $process $conditions $forms $netlist] -condition $process]
     }
     set outputs [natrim::figures::simulate_all $runs switch_ron]
     set results [dict create]

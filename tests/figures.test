@@ -136,3 +136,37 @@ test figures-limit-6 {both orders give the same size, positive when the simulate
 test figures-extract-1 {a cell that signoff does not list fails the extraction} -body {
     natrim::figures::extract $root signoff/natrim.toml natrim_no_such_cell probe
 } -returnCodes error -match glob -result {probe: signoff extract failed on natrim_no_such_cell*}
+
+# ----------------------------------------------------------------------
+# Deck runs side by side
+# ----------------------------------------------------------------------
+proc echo_deck {value} {
+    return "probe\nv1 1 0 1\nr1 1 0 1k\n.control\nop\necho value = $value\n.endc\n.end\n"
+}
+
+test figures-simulate-1 {every run's output comes back in the order of the runs} -body {
+    set folder [file join $scratch figures_simulate]
+    set outputs [natrim::figures::simulate_all [list \
+        [list [file join $folder a a.sp] [echo_deck 2] -condition a] \
+        [list [file join $folder b b.sp] [echo_deck 1] -condition b]] probe]
+    lmap output $outputs {dict get [natrim::figures::parse $output probe] value}
+} -result {2.0 1.0}
+
+test figures-simulate-2 {a failed run is named by its condition} -body {
+    set folder [file join $scratch figures_simulate]
+    natrim::figures::simulate_all [list \
+        [list [file join $folder good good.sp] [echo_deck 1] -condition good] \
+        [list [file join $folder bad bad.sp] "probe\n.include \"/no/such/file.spice\"\n.end\n" -condition bad]] probe
+} -returnCodes error -match glob -result "probe: ngspice failed on bad\n*"
+
+test figures-simulate-3 {an unknown option fails} -body {
+    natrim::figures::simulate [file join $scratch figures_simulate c.sp] [echo_deck 1] probe -corner tt
+} -returnCodes error -result {probe: unknown simulate option '-corner'}
+
+test figures-simulate-4 {a run starts in its given folder} -body {
+    set folder [file join $scratch figures_simulate here]
+    file mkdir $folder
+    natrim::figures::simulate [file join $folder d.sp] \
+        "probe\nv1 1 0 1\nr1 1 0 1k\n.control\nop\nshell pwd > where.txt\n.endc\n.end\n" probe -directory $folder
+    file exists [file join $folder where.txt]
+} -result 1

@@ -39,7 +39,7 @@ A `miss:CASE` row of `signoff/pending` is the project's own. It names an own tes
 
 ## 4. Tools
 
-The flow needs Magic, netgen, xschem, ngspice, KLayout, Tcl 8.6, the sky130A PDK under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` (python3 when it is unset), which the GDS tests use. It also needs `signoff`, the sign-off command of this machine, which runs the kit's DRC in KLayout and Magic, LVS in netgen, parasitic extraction and the specification's benches.
+The flow needs Magic, netgen, xschem, ngspice, KLayout, Tcl 8.6, the sky130A PDK under `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`, which the GDS tests use. `.ci/run` sets it to python3 when it is unset and python3 has the module. It also needs `signoff`, the sign-off command of this machine, which runs the kit's DRC in KLayout and Magic, LVS in netgen, parasitic extraction and the specification's benches.
 
 `make` stops before any tool runs when PDK_ROOT is unset or holds no sky130A, and the Magic scripts stop when Magic has not loaded the sky130A technology. xschem keeps its settings in `$HOME/.xschem`, so `build/home` stands in for an unset or empty HOME.
 
