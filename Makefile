@@ -13,7 +13,9 @@ CONFIG       := signoff/natrim.toml
 
 LAYOUT_SOURCES  := $(wildcard primitives/*.tcl) examples/build.tcl $(wildcard examples/natrim_*_ex.tcl)
 NETLIST_SOURCES := examples/schematic.tcl $(wildcard examples/natrim_*_ex.sch examples/natrim_*_ex.devices)
-TEST_STEPS      := layout netlist unit switch-ron check-layout signoff
+CHAR_SOURCES    := char/devices.sp char/devices.tcl char/tables.tcl char/figures.tcl signoff/natrim.limits.toml
+SIZING_SOURCES  := blocks/dda/sizing.tcl char/tables.tcl char/figures.tcl char/res_array.tcl char/switch_ron.tcl signoff/natrim.limits.toml
+TEST_STEPS      := layout netlist char sizing mismatch unit switch-ron check-layout signoff
 TEST_LOGS       := build/unit.log build/switch_ron.log build/check_layout.log build/signoff.log
 RULE            := ----------------------------------------------------------------------
 
@@ -26,7 +28,7 @@ endif
 .NOTPARALLEL:
 
 .PHONY: all pdk layout netlist check-layout signoff test unit summary clean \
-        switch-ron res-array mim-cap logic-threshold
+        switch-ron res-array mim-cap logic-threshold char sizing sizing-report mismatch
 
 all: layout netlist check-layout signoff
 
@@ -106,7 +108,7 @@ check-layout: pdk build/layout.done build/netlist.done
 # ----------------------------------------------------------------------
 # Own tests and sign-off
 # ----------------------------------------------------------------------
-unit: pdk build/layout.done
+unit: pdk build/layout.done build/sizing.done
 	@tclsh tests/all.tcl 2>&1 | tee build/unit.log
 
 signoff: pdk build/layout.done build/netlist.done
@@ -132,6 +134,14 @@ summary:
 	    else line layout "FAIL, see build/layout.log"; fi; \
 	    if [ -f build/netlist.done ]; then line netlist "PASS, $(words $(EXAMPLES)) cells"; \
 	    else line netlist "FAIL, see the xschem logs in build/netlist"; fi; \
+	    if [ -f build/char.done ]; then line char "PASS, $$(ls build/char/[np]fet_*.tsv 2>/dev/null | wc -l) tables"; \
+	    else line char "FAIL, see build/char.log"; fi; \
+	    if [ -f build/sizing.done ]; then line sizing "$$(sed -n 's/^sizing: \(PASS.*\)/\1/p' build/sizing.log | tail -n 1)"; \
+	    elif [ -f build/sizing.log ]; then line sizing "$$(sed -n 's/^sizing: \(FAIL.*\)/\1/p' build/sizing.log | tail -n 1), see build/sizing.log"; \
+	    else line sizing "not run"; fi; \
+	    if [ -f build/mismatch.done ]; then line mismatch "$$(sed -n 's/^mismatch: \(PASS.*\)/\1/p' build/mismatch.log | tail -n 1)"; \
+	    elif [ -f build/mismatch.log ]; then line mismatch "FAIL, see build/mismatch.log"; \
+	    else line mismatch "not run"; fi; \
 	    if [ ! -f build/unit.log ]; then line unit "not run"; \
 	    else \
 	        count=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/unit.log | tail -n 1); \
@@ -163,6 +173,16 @@ switch-ron: pdk
 	@mkdir -p build
 	@tclsh char/switch_ron.tcl 2>&1 | tee build/switch_ron.log | sed -u -n -e '/ pass$$/p' -e '/ fail$$/p' -e '/^switch_ron: /p'
 
+# device tables, from an empty folder whenever a source changes
+char: pdk build/char.done
+
+build/char.done: $(CHAR_SOURCES)
+	@rm -rf build/char $@
+	@mkdir -p build
+	@tclsh char/devices.tcl 2>&1 | tee build/char.log | sed -u -n '/^char: /p' \
+	    || { tail -20 build/char.log; exit 1; }
+	@touch $@
+
 res-array: pdk
 	tclsh char/res_array.tcl
 
@@ -171,6 +191,31 @@ mim-cap: pdk
 
 logic-threshold: pdk
 	tclsh char/logic_threshold.tcl
+
+# ----------------------------------------------------------------------
+# DDA sizing and the mismatch of its matched groups
+# ----------------------------------------------------------------------
+sizing: pdk build/sizing.done
+
+build/sizing.done: build/char.done $(SIZING_SOURCES)
+	@rm -f $@
+	@mkdir -p build/dda
+	@tclsh blocks/dda/sizing.tcl 2>&1 | tee build/sizing.log | sed -u -n '/^sizing: /p' \
+	    || { tail -30 build/sizing.log; exit 1; }
+	@touch $@
+
+sizing-report: sizing
+	cp build/dda/sizing.rst blocks/dda/sizing.rst
+
+MISMATCH_SOURCES := char/mismatch.sp char/mismatch.tcl blocks/dda/crosscheck.tcl
+
+mismatch: pdk build/mismatch.done
+
+build/mismatch.done: build/sizing.done $(MISMATCH_SOURCES)
+	@rm -f $@
+	@tclsh char/mismatch.tcl 2>&1 | tee build/mismatch.log | sed -u -n -e '/^mismatch: /p' -e '/ sigma: /p' \
+	    || { tail -20 build/mismatch.log; exit 1; }
+	@touch $@
 
 clean:
 	rm -rf build

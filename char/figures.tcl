@@ -47,6 +47,72 @@ proc natrim::figures::require {figures names prefix} {
 }
 
 # ----------------------------------------------------------------------
+# Locked corners
+# ----------------------------------------------------------------------
+# Every [[name]] table of a limits file as a list of dicts, each value
+# with its quotes dropped. what names a bad line in the error.
+proc natrim::figures::array_tables {text name what prefix} {
+    set tables {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[(\[?)\s*([A-Za-z_.]+)\s*\]\]?\s*(#.*)?$} $line -> array table]} {
+            if {$inside} {
+                lappend tables $current
+            }
+            set inside [expr {$array eq "\[" && $table eq $name}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*("[^"]*"|\S+)$} $line -> key value]} {
+            error "$prefix: unreadable $what line '$line'"
+        }
+        dict set current $key [string trim $value {"}]
+    }
+    if {$inside} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+# Reads name, process, vdd, temp, res and cap of every [[corner]] table
+# of the limits file, by corner name. A corner without res or cap takes
+# the typical passive corner.
+proc natrim::figures::locked_corners {text prefix} {
+    set corners [array_tables $text corner corner $prefix]
+    set result {}
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$prefix: a locked corner has no $key: $corner"
+            }
+        }
+        set corner [dict merge {res typ cap typ} $corner]
+        dict with corner {}
+        if {![is_number $vdd] || ![is_number $temp]} {
+            error "$prefix: corner $name has vdd '$vdd' and temp '$temp', expected numbers"
+        }
+        foreach key {res cap} {
+            if {[dict get $corner $key] ni {typ high low}} {
+                error "$prefix: corner $name has $key '[dict get $corner $key]', expected typ, high or low"
+            }
+        }
+        lappend result $name [dict create process $process supply [expr {double($vdd)}] \
+            celsius [expr {double($temp)}] res $res cap $cap]
+    }
+    if {[llength $result] == 0} {
+        error "$prefix: no locked corner found"
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------
 # The difference is the larger value over the smaller, less one, so that

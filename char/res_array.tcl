@@ -45,6 +45,13 @@ namespace eval natrim::res_array {
             head_tc1 0.0       head_tc2 0.0       head_tnom 30.0
         }
     }
+    # Sheet and head shifts of the kit's res_high and res_low parameter
+    # sets. The xhigh_po body tc1 follows its sheet value.
+    variable passive_corners {
+        typ  {xhigh 0.0    high 0.0   head 0.0}
+        high {xhigh 300.0  high 45.0  head 0.125}
+        low  {xhigh -300.0 high -48.0 head -0.125}
+    }
     variable devices {
         xhigh sky130_fd_pr__res_xhigh_po_0p35
         high  sky130_fd_pr__res_high_po_0p35
@@ -86,12 +93,13 @@ proc natrim::res_array::temperature_factor {tc1 tc2 tnom celsius} {
 # Body and end resistance of one unit, at tnom when celsius is empty.
 # The ngspice view holds the flat bodies at their tnom value, as the
 # simulator does, and the model view follows every tc1 and tc2.
-proc natrim::res_array::unit_parts {material length {celsius {}} {view model}} {
+proc natrim::res_array::unit_parts {material length {celsius {}} {view model} {res typ}} {
     variable models
     variable width
     variable crowding
     variable crowding_width
     variable flat_bodies
+    variable passive_corners
     if {![dict exists $models $material]} {
         error "res_array: no model terms for material '$material'"
     }
@@ -102,6 +110,15 @@ proc natrim::res_array::unit_parts {material length {celsius {}} {view model}} {
         error "res_array: unit length must be a positive number, got '$length'"
     }
     dict with models $material {}
+    if {![dict exists $passive_corners $res]} {
+        error "res_array: passive corner must be [join [dict keys $passive_corners] {, }], got '$res'"
+    }
+    set shift [dict get $passive_corners $res]
+    set sheet [expr {$sheet + [dict get $shift $material]}]
+    set head_numerator [expr {$head_numerator * (1.0 + [dict get $shift head])}]
+    if {$material eq "xhigh"} {
+        set body_tc1 [expr {-1.47e-3 - 5e-7 * $sheet}]
+    }
     if {$view eq "ngspice" && $material in $flat_bodies} {
         set body_tc1 0.0
         set body_tc2 0.0
@@ -117,8 +134,8 @@ proc natrim::res_array::unit_parts {material length {celsius {}} {view model}} {
         tc [expr {($body * $body_tc1 + $head * $head_tc1) / ($body + $head)}]]
 }
 
-proc natrim::res_array::unit_resistance {material length {celsius {}} {view model}} {
-    set parts [unit_parts $material $length $celsius $view]
+proc natrim::res_array::unit_resistance {material length {celsius {}} {view model} {res typ}} {
+    set parts [unit_parts $material $length $celsius $view $res]
     return [expr {[dict get $parts body] + [dict get $parts head]}]
 }
 

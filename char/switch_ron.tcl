@@ -34,56 +34,8 @@ namespace eval natrim::switch_ron {
 source [file join $natrim::switch_ron::root char figures.tcl]
 
 # ----------------------------------------------------------------------
-# Locked corners
+# Conditions
 # ----------------------------------------------------------------------
-# Reads name, process, vdd and temp of every [[corner]] table.
-proc natrim::switch_ron::locked_corners {text} {
-    set corners {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\[(\[?)\s*([A-Za-z_.]+)\s*\]\]?\s*(#.*)?$} $line -> array table]} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$array eq "\[" && $table eq "corner"}]
-            set current [dict create]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq ""} {
-            continue
-        }
-        if {![regexp {^([a-z_]+)\s*=\s*(\S+)$} $line -> key value]} {
-            error "switch_ron: unreadable corner line '$line'"
-        }
-        dict set current $key [string trim $value {"}]
-    }
-    if {$inside} {
-        lappend corners $current
-    }
-    set result {}
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "switch_ron: a locked corner has no $key: $corner"
-            }
-        }
-        dict with corner {}
-        if {![natrim::figures::is_number $vdd] || ![natrim::figures::is_number $temp]} {
-            error "switch_ron: corner $name has vdd '$vdd' and temp '$temp', expected numbers"
-        }
-        lappend result $name [dict create process $process supply [expr {double($vdd)}] \
-            celsius [expr {double($temp)}]]
-    }
-    if {[llength $result] == 0} {
-        error "switch_ron: no locked corner found"
-    }
-    return $result
-}
-
 # Every locked corner by its name, then every process, supply and
 # temperature of the operating range that no locked corner holds.
 proc natrim::switch_ron::conditions {locked} {
@@ -324,7 +276,7 @@ proc natrim::switch_ron::measure {folder} {
     variable limits
     variable forms
     natrim::figures::require_pdk switch_ron
-    set conditions [conditions [locked_corners [natrim::figures::read_text $limits]]]
+    set conditions [conditions [natrim::figures::locked_corners [natrim::figures::read_text $limits] switch_ron]]
     set template [natrim::figures::read_text $deck]
     set decks [lsort -unique [lmap {name condition} $conditions {dict get $condition process}]]
     set runs {}

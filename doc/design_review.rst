@@ -46,13 +46,12 @@ comparator do not, so most of these tests are not built yet.
        corner. Rz is drawn in the same material.
      - Corner table of the sizing script against the loop and chop benches at
        seven corners after extraction.
-     - Not built yet. Comes with the sizing script and the DDA schematic, and
-       after extraction with the DDA layout. Note that ngspice leaves out the
-       tc1 and tc2 of the voltage-dependent ``res_xhigh_po`` body, so a run of
+     - Met by the sizing script's prediction in both resistor views
+       (section 5). The benches judge it with the DDA schematic, and after
+       extraction with the DDA layout. Note that ngspice leaves out the tc1
+       and tc2 of the voltage-dependent ``res_xhigh_po`` body, so a run of
        the resistor example from −40 °C to 125 °C gave +0.062e-3/K against
-       −2.036e-3/K from the model coefficients (``doc/res_array.rst``). The
-       bias compensation must be judged against the hand value until the
-       model or the simulator changes.
+       −2.036e-3/K from the model coefficients (``doc/res_array.rst``).
    * - R2
      - The plan assumed an input gm/Id of 28.6 S/A. Check runs of
        ``pfet_g5v0d10v5`` at 7 µA gave 17 to 19.4 S/A at tt 27 °C and 12 to
@@ -72,8 +71,11 @@ comparator do not, so most of these tests are not built yet.
      - gm/Id and noise tables from the device sweeps. Noise and supply budgets
        of the sizing script against the noise and chop benches at every
        corner.
-     - Not built yet. Comes with the device tables, the sizing script and the
-       DDA schematic.
+     - Tables built (``make char``). The table and a direct run of one
+       800/2 device at 7 µA agree within 0.7 % in gate-referred noise at
+       ss 125 °C (``sizing-cross-2``). The sizing script predicts
+       33.4 nV/√Hz at ss 125 °C at the thermal floor of R26 and
+       47.5 µA at tt. The benches come with the DDA schematic.
    * - R3
      - The phase margin was budgeted too high. An output pole at 1.6 times the
        UGF alone gives 58°. With the folding-node pole near 16 MHz and the
@@ -85,8 +87,11 @@ comparator do not, so most of these tests are not built yet.
        The margin budget counts every pole at the fast corners.
      - ``pm_deg`` of the loop bench at seven corners, printed next to the
        margin predicted by the sizing script.
-     - Not built yet. Loop bench at seven corners, with the DDA schematic, and
-       after extraction with the DDA layout.
+     - The sizing script predicts 67.5° or more at every corner, with every
+       pole it models. Because the output pole sits at only about 1.5 times
+       gm1/(2π·Cc), Rz places its zero near that pole instead of at twice
+       the UGF (DDA design notes, section 4.1). The loop bench comes with
+       the DDA schematic.
    * - R4
      - The cross-port pairing of the chopper thesis, section 5.3, places M1
        and M3 in one ABBA cell. The shared source joins the two tails and
@@ -439,3 +444,66 @@ that covers it, all in the run of ``tests/all.tcl`` and of
        words.
      - ``tests/compose.test`` and every example through ``signoff run``.
      - Mended.
+
+5. Findings of the later reviews met by the sizing
+--------------------------------------------------
+
+The later reviews of the plan (R11 to R28) changed the sizing. The table
+gives those that the sizing script meets, with the check of
+``blocks/dda/sizing.tcl`` or the test that covers each. The checks run in
+``make sizing`` at every locked corner, in both resistor views and, for
+the margins, at 3.3 V and 3.0 V. No bench of the DDA exists yet, so each is
+met by prediction only, and the DDA benches judge it later. R12, R14 to
+R18, R27 and R28 belong to the benches, the ripple-reduction loop and the
+checker, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Finding
+     - Met by
+     - Check or test
+   * - R1, R11
+     - A beta-multiplier over a poly resistor cannot be flat over
+       temperature.
+     - Beta-multiplier and VGS/R currents summed with weights from the
+       tables, every bias resistor and Rz a zero-tc series of xhigh_po and
+       high_po. 1.0 % residual in silicon at tt from −40 °C to 125 °C.
+     - ``reference flatness model`` (±5 %); ``sizing-cross-1`` against a
+       deck of the bias alone within 10 %.
+   * - R13
+     - The output NMOS gate is too low for a cascoded sink below it.
+     - Follower of 30/1 um at 1 µA; the cascodes keep 0.26 V or more.
+     - ``saturation`` at every corner and both supplies.
+   * - R19
+     - The supply budget left no room.
+     - 47.46 µA at tt, 56.81 µA at ff 125 °C in the model view.
+     - ``supply budget ngspice`` (47.5 µA), ``supply_current`` (60 µA).
+   * - R20
+     - ngspice keeps the law of high_po and drops that of xhigh_po.
+     - Every current predicted in both views; the study include
+       ``char/res_temper.spice`` restores the xhigh_po law.
+     - Both views in every check; ``tests/res_temper.test``.
+   * - R21, R24
+     - The class-AB stack does not fit the rail unless the floating NMOS,
+       the follower and both replicas sit in their own p-wells.
+     - The four devices are predicted with VSB = 0.
+     - ``saturation`` and ``floating pair``.
+   * - R22, R26
+     - The kit reads low in thermal noise, and a floor of 2qI/gm² is too
+       high in strong inversion.
+     - Every thermal share taken at no less than 4kT·n·γ·gm, γ from the
+       inversion coefficient. 33.4 nV/√Hz predicted at ss 125 °C.
+     - ``input_noise``; ``sizing-noise-1`` to ``sizing-noise-3``;
+       ``sizing-cross-2`` for the model's own figure.
+   * - R23
+     - The folding sinks are not a small part of the noise.
+     - 0.29 V of high_po degeneration at gm/Id near 11.6. The sinks take
+       27 % of the input devices' noise power at ss 125 °C.
+     - Noise groups in ``blocks/dda/sizing.rst``.
+   * - R25
+     - At 3.0 V and ss −40 °C the floating pair leaves saturation.
+     - Output devices at low density; 0.127 V of margin there.
+     - ``floating pair`` (0.05 V).

@@ -81,29 +81,29 @@ set limits_text [natrim::figures::read_text [file join $root signoff natrim.limi
 # Locked corners and conditions
 # ----------------------------------------------------------------------
 test switch_ron-corners-1 {the seven locked corners are read with process, supply and temperature} -body {
-    lmap {name corner} [natrim::switch_ron::locked_corners $limits_text] {
+    lmap {name corner} [natrim::figures::locked_corners $limits_text switch_ron] {
         list $name [dict get $corner process] [dict get $corner supply] [dict get $corner celsius]
     }
 } -result {{tt tt 3.3 27.0} {ss ss 3.3 27.0} {ff ff 3.3 27.0} {ss_cold ss 3.3 -40.0} {ss_hot ss 3.3 125.0} {ff_cold ff 3.3 -40.0} {ff_hot ff 3.3 125.0}}
 
 test switch_ron-corners-2 {a corner without its temperature fails} -body {
-    natrim::switch_ron::locked_corners "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\n"
+    natrim::figures::locked_corners "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\n" switch_ron
 } -returnCodes error -result {switch_ron: a locked corner has no temp: name tt process tt vdd 3.3}
 
 test switch_ron-corners-3 {a garbled corner line fails} -body {
-    natrim::switch_ron::locked_corners "\[\[corner\]\]\nname = \"tt\"\nvdd 3.3\n"
+    natrim::figures::locked_corners "\[\[corner\]\]\nname = \"tt\"\nvdd 3.3\n" switch_ron
 } -returnCodes error -result {switch_ron: unreadable corner line 'vdd 3.3'}
 
 test switch_ron-corners-4 {a supply that is not a number fails} -body {
-    natrim::switch_ron::locked_corners "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"high\"\ntemp = 27\n"
+    natrim::figures::locked_corners "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"high\"\ntemp = 27\n" switch_ron
 } -returnCodes error -result {switch_ron: corner tt has vdd 'high' and temp '27', expected numbers}
 
 test switch_ron-corners-5 {a file without corners fails} -body {
-    natrim::switch_ron::locked_corners "kind = \"analog\"\n\[\[spec\]\]\nname = \"dc_gain\"\n"
+    natrim::figures::locked_corners "kind = \"analog\"\n\[\[spec\]\]\nname = \"dc_gain\"\n" switch_ron
 } -returnCodes error -result {switch_ron: no locked corner found}
 
 test switch_ron-conditions-1 {locked corners come first and the range adds the rest} -body {
-    set conditions [natrim::switch_ron::conditions [natrim::switch_ron::locked_corners $limits_text]]
+    set conditions [natrim::switch_ron::conditions [natrim::figures::locked_corners $limits_text switch_ron]]
     list [dict size $conditions] [lrange [dict keys $conditions] 0 7] \
         [dict get $conditions ss_3v0_m40] [dict get $conditions ff_3v6_125]
 } -result {45 {tt ss ff ss_cold ss_hot ff_cold ff_hot tt_3v0_m40} {process ss supply 3.0 celsius -40.0} {process ff supply 3.6 celsius 125.0}}
@@ -150,7 +150,7 @@ test switch_ron-forms-7 {a finger outside the read bin fails} -body {
 } -returnCodes error -result {switch_ron: pfet fingers of W/L 5.0/0.5 um lie outside bin 21 (W 7 to 15 um, L 0.5 to 0.6 um)}
 
 test switch_ron-deck-1 {the ss deck runs its own conditions with negative values bracketed} -body {
-    set conditions [natrim::switch_ron::conditions [natrim::switch_ron::locked_corners $limits_text]]
+    set conditions [natrim::switch_ron::conditions [natrim::figures::locked_corners $limits_text switch_ron]]
     set text [natrim::switch_ron::process_deck [natrim::figures::read_text [file join $root char switch_ron.sp]] \
         ss $conditions $natrim::switch_ron::forms /probe/forms.spice]
     list [regexp -line {^\.lib .*sky130\.lib\.spice" ss$} $text] \

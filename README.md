@@ -11,9 +11,13 @@ Every command is run from the project's root. The table below lists the make tar
 | `make` | builds every layout (`build/gds/`) and schematic netlist (`build/netlist/`), runs the layout checker, then runs `signoff run signoff/natrim.toml` |
 | `make check-layout` | extracts every example cell in Magic, compares its devices with its schematic netlist through netgen, and holds it to its intent records with `checker/check_layout.tcl` |
 | `make switch-ron` | simulates the chopper switches and checks their on-resistance |
-| `make test` | runs the project's own tests (tcltest), `make switch-ron`, `make check-layout` and the sign-off on fresh layouts and netlists, then prints a summary |
+| `make char` | sweeps both thick-oxide transistors at every locked corner and writes the device tables to `build/char/` |
+| `make sizing` | sizes the DDA from the device tables, writes `build/dda/params.tcl` and the corner report `build/dda/sizing.rst`, and checks the predictions against their limits |
+| `make sizing-report` | copies the fresh corner report to `blocks/dda/sizing.rst`, which is committed |
+| `make mismatch` | runs 30 fixed-seed mismatch samples of the DDA's matched groups at their sized dimensions |
+| `make test` | builds the device tables, the sizing and the mismatch samples, runs the project's own tests (tcltest), `make switch-ron`, `make check-layout` and the sign-off on fresh layouts and netlists, then prints a summary |
 
-Layouts and netlists are built by any target that reads them, from an empty folder, whenever one of their sources has changed. A fresh clone can therefore start with any target, and `make test` builds each of them once. While a step runs it prints one line per cell or suite (for example `layout: natrim_abba_pair_ex`), and the whole tool output is kept in the logs under `build/` (`layout.log`, `checker.log`, `check_layout.log`, `unit.log`, `switch_ron.log`, `signoff.log`).
+Layouts and netlists are built by any target that reads them, from an empty folder, whenever one of their sources has changed. A fresh clone can therefore start with any target, and `make test` builds each of them once. While a step runs it prints one line per cell or suite (for example `layout: natrim_abba_pair_ex`), and the whole tool output is kept in the logs under `build/` (`layout.log`, `char.log`, `sizing.log`, `mismatch.log`, `checker.log`, `check_layout.log`, `unit.log`, `switch_ron.log`, `signoff.log`).
 
 `make test` runs every step even when one of them fails. Only a step whose layouts or netlists could not be built is left out. It exits non-zero when any step failed. CI runs `.ci/run`, which installs what is missing, calls `make test`, prints the open items of `signoff/pending` and repeats the summary.
 
@@ -24,6 +28,9 @@ Layouts and netlists are built by any target that reads them, from an empty fold
 | Line | Meaning |
 |---|---|
 | `layout`, `netlist` | PASS when every example cell was drawn or netlisted |
+| `char` | PASS when every device table was written and read back |
+| `sizing` | the verdict of the sizing checks, with the count of checks |
+| `mismatch` | the verdict of the mismatch run and its hand check |
 | `unit` | the count of the own tests (`N passed, N failed`), followed by the listed misses and any failure that is not listed |
 | `switch-ron` | the verdict of the on-resistance checks, with the names of the checks that failed |
 | `check-layout` | the verdict of the layout checker over every example cell |
@@ -50,7 +57,8 @@ The table below lists the folders of the project.
 | Folder | Holds |
 |---|---|
 | `primitives/` | one Magic Tcl procedure per primitive, the shared rules in `natrim.tcl`, and in `compose.tcl` the words that place, join and label primitive cells in um |
-| `char/` | device sweeps and the switch on-resistance check (`make switch-ron`) |
+| `char/` | device tables (`make char`), mismatch samples (`make mismatch`), the switch on-resistance check (`make switch-ron`) and the study include that restores the poly resistors' temperature law |
+| `blocks/dda/` | the DDA's sizing script, its committed corner report, design notes and the direct runs that check the predictions |
 | `checker/` | the layout checker and its Magic extraction step |
 | `examples/` | example cells of each primitive, with their xschem schematics or the device tables that `examples/schematic.tcl` turns into schematics |
 | `signoff/` | sign-off configuration, the locked limits copy and the open-items list |
