@@ -13,8 +13,8 @@ namespace eval natrim::devices {
 
     # tt at both ends of the range, for the bias reference's temperature check
     variable extra_conditions {
-        tt_cold {process tt celsius -40.0}
-        tt_hot  {process tt celsius 125.0}
+        tt_cold {process tt celsius -40.0 res typ cap typ}
+        tt_hot  {process tt celsius 125.0 res typ cap typ}
     }
 
     # magnitudes, gate and noise_gate as start, stop and step
@@ -31,9 +31,6 @@ namespace eval natrim::devices {
     variable noise_vds   1.0
     variable frequency   20000
     variable noise_floor 1e-12
-
-    # ngspice processes at once, never more, as the machine is shared
-    variable most_workers 2
 }
 
 source [file join $natrim::devices::root char figures.tcl]
@@ -49,7 +46,7 @@ proc natrim::devices::conditions {locked} {
     set conditions [dict create]
     dict for {name corner} $locked {
         dict set conditions $name [dict create process [dict get $corner process] \
-            celsius [dict get $corner celsius]]
+            celsius [dict get $corner celsius] res [dict get $corner res] cap [dict get $corner cap]]
     }
     dict for {name condition} $extra_conditions {
         if {![dict exists $conditions $name]} {
@@ -123,9 +120,6 @@ proc natrim::devices::gate_values {sweep} {
 # ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
-proc natrim::devices::values_line {values} {
-    return [join [lmap value $values {format [expr {$value < 0 ? "(%g)" : "%g"}] $value}] " "]
-}
 
 # one finger per length, its drain current sensed as v(outN)
 proc natrim::devices::lengths_netlist {kind lengths} {
@@ -161,7 +155,7 @@ proc natrim::devices::run_deck {text kind process celsius grid netlist} {
     set text [natrim::figures::rewrite $text {^(let polarity = ).*$} "\\1$polarity" polarity $prefix]
     foreach name {lengths vsb vds gate noise_gate} {
         set text [natrim::figures::rewrite $text "^(compose $name\\s+values\\s+).*\$" \
-            "\\1[values_line [dict get $grid $name]]" "$name list" $prefix]
+            "\\1[natrim::figures::list_line [dict get $grid $name]]" "$name list" $prefix]
     }
     return $text
 }
@@ -322,13 +316,6 @@ proc natrim::devices::noise_rows {data path kind grid length number} {
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
-proc natrim::devices::workers {} {
-    variable most_workers
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return [expr {min($count, $most_workers)}]
-}
 
 # Every figure the deck echoes must match the grid it was given, and
 # every analysis must have run at the condition's temperature.
@@ -436,25 +423,17 @@ proc natrim::devices::write_tables {folder tables kind name condition grid outpu
 }
 
 # One ngspice run per kind and condition, each in its own folder under
-# runs, at most workers at once. Returns the written table paths.
+# runs, batched by natrim::figures::simulate_batched. Returns the written
+# table paths.
 proc natrim::devices::characterise {runs tables conditions kinds grid {report {}}} {
     variable deck
     natrim::figures::require_pdk devices
     check_grid $grid
-    set workers [workers]
     set template [natrim::figures::read_text $deck]
     set jobs {}
+    set decks {}
     foreach kind $kinds {
         dict for {name condition} $conditions {
-            lappend jobs $kind $name $condition
-        }
-    }
-    set written {}
-    while {[llength $jobs]} {
-        set batch [lrange $jobs 0 [expr {3 * $workers - 1}]]
-        set jobs [lrange $jobs [expr {3 * $workers}] end]
-        set decks {}
-        foreach {kind name condition} $batch {
             set folder [file join $runs ${kind}_$name]
             file delete -force $folder
             file mkdir $folder
@@ -462,17 +441,18 @@ proc natrim::devices::characterise {runs tables conditions kinds grid {report {}
             natrim::figures::write_report $netlist [lengths_netlist $kind [dict get $grid lengths]]
             set text [run_deck $template $kind [dict get $condition process] [dict get $condition celsius] $grid $netlist]
             lappend decks [list [file join $folder devices.sp] $text -condition ${kind}_$name -directory $folder]
+            lappend jobs $kind $name $condition
         }
-        set outputs [natrim::figures::simulate_all $decks devices]
-        foreach {kind name condition} $batch output $outputs {
-            set folder [file join $runs ${kind}_$name]
-            natrim::figures::write_report [file join $folder ngspice.log] $output
-            foreach path [write_tables $folder $tables $kind $name $condition $grid $output] {
-                if {$report ne ""} {
-                    {*}$report $path
-                }
-                lappend written $path
+    }
+    set written {}
+    foreach {kind name condition} $jobs output [natrim::figures::simulate_batched $decks devices] {
+        set folder [file join $runs ${kind}_$name]
+        natrim::figures::write_report [file join $folder ngspice.log] $output
+        foreach path [write_tables $folder $tables $kind $name $condition $grid $output] {
+            if {$report ne ""} {
+                {*}$report $path
             }
+            lappend written $path
         }
     }
     return $written

@@ -115,6 +115,28 @@ proc natrim::figures::locked_corners {text prefix} {
 # ----------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------
+# The worst of values by name: the largest against a max, the least
+# against a min. Ties keep the first name.
+proc natrim::figures::worst {values sense prefix} {
+    if {[dict size $values] == 0} {
+        error "$prefix: no values to pick the worst from"
+    }
+    if {$sense ni {min max}} {
+        error "$prefix: sense must be min or max, got '$sense'"
+    }
+    set pick {}
+    dict for {name value} $values {
+        if {![is_number $value]} {
+            error "$prefix: value of $name is not a number: '$value'"
+        }
+        if {$pick eq "" || ($sense eq "max" && $value > [lindex $pick 1])
+                || ($sense eq "min" && $value < [lindex $pick 1])} {
+            set pick [list $name $value]
+        }
+    }
+    return $pick
+}
+
 # The difference is the larger value over the smaller, less one, so that
 # swapping the two values keeps its size. Its sign is positive when the
 # value named by positive (hand or simulated) is the larger.
@@ -142,6 +164,21 @@ proc natrim::figures::within {simulated hand limit prefix quantity} {
 # ----------------------------------------------------------------------
 # Deck runs
 # ----------------------------------------------------------------------
+# ngspice reads "27 -40" in a compose line as 27 - 40, so a negative
+# value is bracketed.
+proc natrim::figures::list_line {values} {
+    return [join [lmap value $values {format [expr {$value < 0 ? "(%g)" : "%g"}] $value}] " "]
+}
+
+# ngspice processes at once: the machine's cores, never more than two,
+# as the machine is shared
+proc natrim::figures::workers {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return [expr {min($count, 2)}]
+}
+
 proc natrim::figures::require_pdk {prefix} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "$prefix: PDK_ROOT is not set"
@@ -170,7 +207,12 @@ proc natrim::figures::extract {root config cell prefix} {
     return $netlist
 }
 
-proc natrim::figures::read_text {path} {
+# A file's text. Given what and prefix, a missing file fails with a
+# message that names it.
+proc natrim::figures::read_text {path {what {}} {prefix {}}} {
+    if {$what ne "" && ![file exists $path]} {
+        error "$prefix: no $what at $path"
+    }
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -197,6 +239,17 @@ proc natrim::figures::include {text pattern netlist prefix} {
 # runs, for a deck that includes files by relative path.
 proc natrim::figures::simulate {path text prefix args} {
     return [lindex [simulate_all [list [list $path $text {*}$args]] $prefix] 0]
+}
+
+# Runs decks in batches of workers, one ngspice process each, and returns
+# what each printed, in the order of the runs.
+proc natrim::figures::simulate_batched {runs prefix} {
+    set workers [workers]
+    set outputs {}
+    for {set first 0} {$first < [llength $runs]} {incr first $workers} {
+        lappend outputs {*}[simulate_all [lrange $runs $first [expr {$first + $workers - 1}]] $prefix]
+    }
+    return $outputs
 }
 
 # Runs decks side by side, one ngspice process each. Every run is the

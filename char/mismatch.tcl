@@ -9,9 +9,8 @@ namespace eval natrim::mismatch {
     variable table  [file join $root build char mismatch.tsv]
     variable script char/mismatch.tcl
 
-    # one ngspice run a seed, seeds 1 to count, workers runs at once
-    variable count   30
-    variable workers 2
+    # one ngspice run a seed, seeds 1 to count
+    variable count 30
 
     # bias of the groups, V
     variable supply      3.3
@@ -41,20 +40,13 @@ proc natrim::mismatch::kit_folder {} {
     return [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 }
 
-proc natrim::mismatch::read_kit {path} {
-    if {![file exists $path]} {
-        error "mismatch: no kit file at $path"
-    }
-    return [natrim::figures::read_text $path]
-}
-
 # Cards of one section of the kit library, with the sections it calls
 # written out and every include by its whole path, as sign-off loads it.
 proc natrim::mismatch::section_lines {path name} {
     set lines {}
     set inside 0
     set found 0
-    foreach line [split [read_kit $path] \n] {
+    foreach line [split [natrim::figures::read_text $path "kit file" mismatch] \n] {
         set line [string trim $line]
         if {!$inside} {
             if {[regexp {^\.lib\s+(\S+)$} $line -> section] && $section eq $name} {
@@ -309,11 +301,10 @@ proc natrim::mismatch::check_balance {figures} {
 }
 
 # A nominal tt run first, for the mirror gate voltage, then one tt_mm
-# run a seed, workers at a time. Returns the nominal figures and the
+# run a seed, in batches. Returns the nominal figures and the
 # figures of every seed by seed.
 proc natrim::mismatch::simulate {folder params count} {
     variable deck
-    variable workers
     if {![string is integer -strict $count] || $count < 1} {
         error "mismatch: sample count must be a positive integer, got '$count'"
     }
@@ -325,14 +316,11 @@ proc natrim::mismatch::simulate {folder params count} {
 
     set models [section_lines $library tt_mm]
     set circuit [netlist $params [dict get $nominal mirror_gate]]
-    set outputs {}
-    for {set first 1} {$first <= $count} {incr first $workers} {
-        set runs {}
-        for {set seed $first} {$seed < $first + $workers && $seed <= $count} {incr seed} {
-            lappend runs [run_entry $folder seed$seed $text $models $seed $circuit]
-        }
-        lappend outputs {*}[natrim::figures::simulate_all $runs mismatch]
+    set runs {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        lappend runs [run_entry $folder seed$seed $text $models $seed $circuit]
     }
+    set outputs [natrim::figures::simulate_batched $runs mismatch]
     return [dict create nominal $nominal samples [read_samples $outputs]]
 }
 
@@ -426,8 +414,8 @@ proc natrim::mismatch::hand_check {simulated hand} {
 
 proc natrim::mismatch::kit_hand_sigma {params} {
     set folder [kit_folder]
-    set constant [threshold_constant [read_kit [file join $folder continuous models_fet.spice]] \
-        [read_kit [file join $folder continuous models_global.spice]] pfet]
+    set constant [threshold_constant [natrim::figures::read_text [file join $folder continuous models_fet.spice] "kit file" mismatch] \
+        [natrim::figures::read_text [file join $folder continuous models_global.spice] "kit file" mismatch] pfet]
     set factor [section_factor [section_lines [file join $folder sky130.lib.spice] tt_mm]]
     return [hand_sigma $constant $factor [device $params pair pfet]]
 }

@@ -154,10 +154,6 @@ proc natrim::switch_ron::card_size {forms kind} {
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-# ngspice reads "27 -40" as 27 - 40, so a negative value is bracketed.
-proc natrim::switch_ron::list_line {values} {
-    return [join [lmap value $values {format [expr {$value < 0 ? "(%g)" : "%g"}] $value}] " "]
-}
 
 proc natrim::switch_ron::process_deck {text process conditions forms netlist} {
     set celsius {}
@@ -177,8 +173,8 @@ proc natrim::switch_ron::process_deck {text process conditions forms netlist} {
     set prefix switch_ron
     set text [natrim::figures::rewrite $text {^(\.lib\s+"\S+/sky130\.lib\.spice"\s+)\S+$} "\\1$process" corner $prefix]
     set text [natrim::figures::include $text {^\.include\s+"switch_forms\.spice"$} $netlist $prefix]
-    set text [natrim::figures::rewrite $text {^(compose celsius values\s+).*$} "\\1[list_line $celsius]" temperature $prefix]
-    set text [natrim::figures::rewrite $text {^(compose supply\s+values\s+).*$} "\\1[list_line $supply]" supply $prefix]
+    set text [natrim::figures::rewrite $text {^(compose celsius values\s+).*$} "\\1[natrim::figures::list_line $celsius]" temperature $prefix]
+    set text [natrim::figures::rewrite $text {^(compose supply\s+values\s+).*$} "\\1[natrim::figures::list_line $supply]" supply $prefix]
     set text [natrim::figures::rewrite $text {^(set nfet_probes = \().*$} "\\1 [probes $forms nfet] )" "nfet probe" $prefix]
     set text [natrim::figures::rewrite $text {^(set pfet_probes = \().*$} "\\1 [probes $forms pfet] )" "pfet probe" $prefix]
     set text [natrim::figures::rewrite $text {^(set forms\s+= \().*$} "\\1 [dict keys $forms] )" form $prefix]
@@ -375,24 +371,6 @@ proc natrim::switch_ron::hand_resistance {form_figures size celsius} {
 # ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
-# Largest value of a dict of values by name, and its name. The first of
-# equal values is kept.
-proc natrim::switch_ron::worst {values} {
-    if {[dict size $values] == 0} {
-        error "switch_ron: no values to pick the worst from"
-    }
-    set worst_name {}
-    dict for {name value} $values {
-        if {![natrim::figures::is_number $value]} {
-            error "switch_ron: value of $name is not a number: '$value'"
-        }
-        if {$worst_name eq "" || $value > $worst_value} {
-            set worst_name $name
-            set worst_value $value
-        }
-    }
-    return [list $worst_name $worst_value]
-}
 
 proc natrim::switch_ron::form_values {measured form} {
     set values [dict create]
@@ -423,7 +401,7 @@ proc natrim::switch_ron::checks {measured} {
         lappend rows [list ${form}_hand_tt $value $hand_limit [expr {abs($value) <= $hand_limit}] tt]
     }
     dict for {form size} $forms {
-        lassign [worst [form_values $measured $form]] name ron
+        lassign [natrim::figures::worst [form_values $measured $form] max switch_ron] name ron
         lappend rows [list ${form}_budget $ron $budget [expr {$ron <= $budget}] $name]
     }
     return $rows

@@ -78,20 +78,24 @@ test sizing-limits-5 {a file without rows fails} -body {
 # Worst corner
 # ----------------------------------------------------------------------
 test sizing-worst-1 {largest against a max, in both orders} -body {
-    list [natrim::dda::worst {a 1.0 b 2.0} max] [natrim::dda::worst {b 2.0 a 1.0} max]
+    list [natrim::figures::worst {a 1.0 b 2.0} max sizing] [natrim::figures::worst {b 2.0 a 1.0} max sizing]
 } -result {{b 2.0} {b 2.0}}
 
 test sizing-worst-2 {least against a min, in both orders} -body {
-    list [natrim::dda::worst {a 1.0 b 2.0} min] [natrim::dda::worst {b 2.0 a 1.0} min]
+    list [natrim::figures::worst {a 1.0 b 2.0} min sizing] [natrim::figures::worst {b 2.0 a 1.0} min sizing]
 } -result {{a 1.0} {a 1.0}}
 
 test sizing-worst-3 {a value that is not a number fails} -body {
-    natrim::dda::worst {a 1.0 b nan} max
+    natrim::figures::worst {a 1.0 b nan} max sizing
 } -returnCodes error -match glob -result {*not a number*}
 
 test sizing-worst-4 {no values fails} -body {
-    natrim::dda::worst {} max
+    natrim::figures::worst {} max sizing
 } -returnCodes error -match glob -result {*no values*}
+
+test sizing-worst-5 {an unknown sense fails} -body {
+    natrim::figures::worst {a 1.0} most sizing
+} -returnCodes error -result {sizing: sense must be min or max, got 'most'}
 
 # ----------------------------------------------------------------------
 # Checks, a case on each side of every limit
@@ -209,7 +213,7 @@ test sizing-params-1 {a missing params file fails} -body {
 
 test sizing-params-2 {a params file that runs code fails} -body {
     set path [file join $scratch code_params.tcl]
-    natrim::figures::write_report $path "exec rm -rf /tmp/none\nset natrim_dda_params {pair {w 1}}\n"
+    natrim::figures::write_report $path "exec date\nset natrim_dda_params {pair {w 1}}\n"
     natrim::dda::read_params $path
 } -returnCodes error -match glob -result {*does not read*}
 

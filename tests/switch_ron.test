@@ -277,19 +277,19 @@ test switch_ron-hand-11 {fingers and devices of a form add as conductances} -bod
 # Worst condition and checks
 # ----------------------------------------------------------------------
 test switch_ron-worst-1 {the larger value is the worst, in either order} -body {
-    list [natrim::switch_ron::worst {cold 449.0 hot 608.0}] [natrim::switch_ron::worst {hot 608.0 cold 449.0}]
+    list [natrim::figures::worst {cold 449.0 hot 608.0} max switch_ron] [natrim::figures::worst {hot 608.0 cold 449.0} max switch_ron]
 } -result {{hot 608.0} {hot 608.0}}
 
 test switch_ron-worst-2 {of equal values the first is kept} -body {
-    natrim::switch_ron::worst {a 500.0 b 500.0}
+    natrim::figures::worst {a 500.0 b 500.0} max switch_ron
 } -result {a 500.0}
 
 test switch_ron-worst-3 {no values fail} -body {
-    natrim::switch_ron::worst {}
+    natrim::figures::worst {} max switch_ron
 } -returnCodes error -result {switch_ron: no values to pick the worst from}
 
 test switch_ron-worst-4 {a value that is not a number fails} -body {
-    natrim::switch_ron::worst {a 500.0 b nan}
+    natrim::figures::worst {a 500.0 b nan} max switch_ron
 } -returnCodes error -result {switch_ron: value of b is not a number: 'nan'}
 
 test switch_ron-budget-1 {just below the budget passes and just above fails} -body {

@@ -275,11 +275,11 @@ test tables-conditions-2 {a passive corner that is not typ, high or low fails} -
 test tables-conditions-3 {the seven locked corners, then tt cold and hot} -body {
     set conditions [natrim::devices::conditions [natrim::figures::locked_corners $tables_limits devices]]
     list [dict keys $conditions] [dict get $conditions ss_cold] [dict get $conditions tt_cold] [dict get $conditions tt_hot]
-} -result {{tt ss ff ss_cold ss_hot ff_cold ff_hot tt_cold tt_hot} {process ss celsius -40.0} {process tt celsius -40.0} {process tt celsius 125.0}}
+} -result {{tt ss ff ss_cold ss_hot ff_cold ff_hot tt_cold tt_hot} {process ss celsius -40.0 res high cap high} {process tt celsius -40.0 res typ cap typ} {process tt celsius 125.0 res typ cap typ}}
 
 test tables-conditions-4 {a locked tt_cold is kept as locked} -body {
-    dict get [natrim::devices::conditions {tt_cold {process tt supply 3.3 celsius -30.0}}] tt_cold
-} -result {process tt celsius -30.0}
+    dict get [natrim::devices::conditions {tt_cold {process tt supply 3.3 celsius -30.0 res typ cap typ}}] tt_cold
+} -result {process tt celsius -30.0 res typ cap typ}
 
 # ----------------------------------------------------------------------
 # Deck
@@ -299,7 +299,7 @@ test tables-deck-1 {a PFET deck at ss_cold with its own grid} -body {
 } -result {1 {{.temp -40}} 1 {{set kind     = pfet}} {{let polarity = -1}} {{compose lengths    values 1 2}} {{compose noise_gate values 0.2 3.3 0.04}}}
 
 test tables-deck-2 {negative compose values are bracketed} -body {
-    natrim::devices::values_line {27 -40 0.5}
+    natrim::figures::list_line {27 -40 0.5}
 } -result {27 (-40) 0.5}
 
 test tables-deck-3 {one finger per length with its drain sense} -body {

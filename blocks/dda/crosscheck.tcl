@@ -96,7 +96,7 @@ proc natrim::dda::crosscheck::deck_text {process temperatures current netlist} {
     set text [natrim::figures::rewrite $text {^(\.lib\s+"\S+/sky130\.lib\.spice"\s+)\S+$} "\\1$process" corner $prefix]
     set text [natrim::figures::include $text {^\.include\s+"crosscheck_circuit\.spice"$} $netlist $prefix]
     set text [natrim::figures::rewrite $text {^(compose celsius values\s+).*$} \
-        "\\1[natrim::switch_ron::list_line $temperatures]" temperature $prefix]
+        "\\1[natrim::figures::list_line $temperatures]" temperature $prefix]
     set text [natrim::figures::rewrite $text {when i\(vdrain\)=device_current} "when i(vdrain)=$current" current $prefix]
     return $text
 }

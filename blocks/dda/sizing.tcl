@@ -47,9 +47,6 @@ namespace eval natrim::dda {
     variable table_width 10.0
     variable finger_range {7.0 14.9}
 
-    # temperature-only conditions of the bias check, besides the corners
-    variable extra_conditions {tt_cold {process tt temp -40 res typ cap typ} tt_hot {process tt temp 125 res typ cap typ}}
-
     # drain diffusion: 0.44 um strips shared by two fingers, junction
     # capacitance per um2 at tt and an average reverse-bias factor
     variable junction {nfet 1.35e-15 pfet 0.7408e-15 strip 0.44 bias_factor 0.7}
@@ -61,38 +58,27 @@ namespace eval natrim::dda {
 
 source [file join $natrim::dda::root char figures.tcl]
 source [file join $natrim::dda::root char tables.tcl]
+source [file join $natrim::dda::root char devices.tcl]
 source [file join $natrim::dda::root char res_array.tcl]
 source [file join $natrim::dda::root char switch_ron.tcl]
 
 # ----------------------------------------------------------------------
 # Conditions and limits
 # ----------------------------------------------------------------------
-proc natrim::dda::read_text {path what} {
-    if {![file exists $path]} {
-        error "sizing: no $what at $path"
-    }
-    return [natrim::figures::read_text $path]
-}
-
-# corner name -> process, temp, res, cap; the seven locked corners first
+# The seven locked corners by name, each with process, celsius, res and
+# cap, as the device tables were made for them.
 proc natrim::dda::conditions {} {
     variable limits_path
     variable corner_cache
-    if {[info exists corner_cache]} {
-        return $corner_cache
+    if {![info exists corner_cache]} {
+        set corner_cache [natrim::figures::locked_corners [natrim::figures::read_text $limits_path "limits file" sizing] sizing]
     }
-    set corners [dict create]
-    dict for {name corner} [natrim::figures::locked_corners [read_text $limits_path "limits file"] sizing] {
-        dict set corners $name [dict create process [dict get $corner process] \
-            temp [dict get $corner celsius] res [dict get $corner res] cap [dict get $corner cap]]
-    }
-    set corner_cache $corners
-    return $corners
+    return [dict map {name corner} $corner_cache {dict remove $corner supply}]
 }
 
+# the locked corners, then tt at -40 and 125 C for the bias check
 proc natrim::dda::all_conditions {} {
-    variable extra_conditions
-    return [dict merge [conditions] $extra_conditions]
+    return [natrim::devices::conditions [conditions]]
 }
 
 # min and max of every [[spec]] row of the limits file, by row name
@@ -132,32 +118,24 @@ proc natrim::dda::spec_row {rows row} {
 # ----------------------------------------------------------------------
 # Device tables
 # ----------------------------------------------------------------------
-proc natrim::dda::table {kind condition} {
+# The dc table of a kind at a condition, or with suffix _noise its noise
+# table, each read once
+proc natrim::dda::table {kind condition {suffix {}}} {
     variable tables_folder
     variable loaded
-    set key $kind/$condition
-    if {![info exists loaded($key)]} {
-        set path [file join $tables_folder ${kind}_$condition.tsv]
+    set name ${kind}_$condition$suffix
+    if {![info exists loaded($name)]} {
+        set path [file join $tables_folder $name.tsv]
         if {![file exists $path]} {
             error "sizing: no device table $path, run make char"
         }
-        set loaded($key) [natrim::tables::read $path]
+        set loaded($name) [natrim::tables::read $path]
     }
-    return $loaded($key)
+    return $loaded($name)
 }
 
 proc natrim::dda::noise_table {kind condition} {
-    variable tables_folder
-    variable loaded
-    set key $kind/$condition/noise
-    if {![info exists loaded($key)]} {
-        set path [file join $tables_folder ${kind}_${condition}_noise.tsv]
-        if {![file exists $path]} {
-            error "sizing: no noise table $path, run make char"
-        }
-        set loaded($key) [natrim::tables::read $path]
-    }
-    return $loaded($key)
+    return [table $kind $condition _noise]
 }
 
 # Fingers drawn in series under one gate read as one longer device.
@@ -482,7 +460,7 @@ proc natrim::dda::flat_reference {params target} {
     set conditions [all_conditions]
     set unit [dict get $params reference_n1]
     foreach condition {tt_cold tt tt_hot} {
-        set celsius [dict get $conditions $condition temp]
+        set celsius [dict get $conditions $condition celsius]
         set rb [resistance [dict get $params reference_rb] $celsius model typ]
         set core [beta_multiplier $condition $params 3.3 $rb]
         set per_um($condition) [expr {[current_at $condition $unit [dict get $core v1] 0.0 2.3] / [width $unit]}]
@@ -621,7 +599,7 @@ proc natrim::dda::predict {params condition view vdd} {
     variable boltzmann
     variable budget
     set corner [dict get [all_conditions] $condition]
-    set celsius [dict get $corner temp]
+    set celsius [dict get $corner celsius]
     set res [dict get $corner res]
     set cap [dict get $corner cap]
     set kt4 [expr {4.0 * $boltzmann * ($celsius + 273.15)}]
@@ -1132,28 +1110,6 @@ proc natrim::dda::clock_cells {} {
 # ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
-# The worst of values by name: the largest against a max, the least
-# against a min. Ties keep the first name.
-proc natrim::dda::worst {values sense} {
-    if {[dict size $values] == 0} {
-        error "sizing: no values to pick the worst of"
-    }
-    set pick {}
-    dict for {name value} $values {
-        if {![natrim::figures::is_number $value]} {
-            error "sizing: value of $name is not a number: '$value'"
-        }
-        switch -- $sense {
-            max {set worse [expr {$pick eq "" || $value > [lindex $pick 1]}]}
-            min {set worse [expr {$pick eq "" || $value < [lindex $pick 1]}]}
-            default {error "sizing: sense must be min or max, got '$sense'"}
-        }
-        if {$worse} {
-            set pick [list $name $value]
-        }
-    }
-    return $pick
-}
 
 proc natrim::dda::judge {value limit sense} {
     switch -- $sense {
@@ -1190,7 +1146,7 @@ proc natrim::dda::checks {predictions limits corners} {
                 foreach corner $corners {
                     dict set values $corner [expr {[dict get $predictions $corner/$view/3.3 $key] * $scale}]
                 }
-                lassign [worst $values $sense] corner value
+                lassign [natrim::figures::worst $values $sense sizing] corner value
                 lappend checks [list "$row $view" $corner $value $limit [judge $value $limit $sense]]
             }
         }
@@ -1203,12 +1159,12 @@ proc natrim::dda::checks {predictions limits corners} {
                 dict set values "$corner $vdd V [dict get $prediction least_device]" [dict get $prediction least_margin]
             }
         }
-        lassign [worst $values min] where value
+        lassign [natrim::figures::worst $values min sizing] where value
         lappend checks [list "saturation $view" $where $value 0.0 [judge $value 0.0 min]]
 
         # floating pair at the slow cold corner and 3.0 V
         set margins [dict get $predictions ss_cold/$view/3.0 margins]
-        lassign [worst [dict create floating_n [dict get $margins floating_n] floating_p [dict get $margins floating_p]] min] where value
+        lassign [natrim::figures::worst [dict create floating_n [dict get $margins floating_n] floating_p [dict get $margins floating_p]] min sizing] where value
         lappend checks [list "floating pair $view" "ss_cold 3.0 V $where" $value [dict get $budget floating_margin] \
             [judge $value [dict get $budget floating_margin] min]]
 
@@ -1217,7 +1173,7 @@ proc natrim::dda::checks {predictions limits corners} {
         foreach corner $corners {
             dict set values $corner [dict get $predictions $corner/$view/3.3 headroom]
         }
-        lassign [worst $values min] corner value
+        lassign [natrim::figures::worst $values min sizing] corner value
         lappend checks [list "input headroom $view" $corner $value [dict get $budget input_headroom] \
             [judge $value [dict get $budget input_headroom] min]]
         foreach switch {ch1 ch2 ch3 ch4} {
@@ -1225,7 +1181,7 @@ proc natrim::dda::checks {predictions limits corners} {
             foreach corner $corners {
                 dict set values $corner [dict get $predictions $corner/$view/3.0 ron $switch]
             }
-            lassign [worst $values max] corner value
+            lassign [natrim::figures::worst $values max sizing] corner value
             lappend checks [list "$switch on-resistance $view" "$corner 3.0 V" $value [dict get $budget switch_limit] \
                 [judge $value [dict get $budget switch_limit] max]]
         }
@@ -1237,7 +1193,7 @@ proc natrim::dda::checks {predictions limits corners} {
     foreach condition {tt_cold tt_hot} {
         dict set values $condition [expr {100.0 * abs([dict get $predictions $condition/model/3.3 iref] / $room - 1.0)}]
     }
-    lassign [worst $values max] condition value
+    lassign [natrim::figures::worst $values max sizing] condition value
     lappend checks [list "reference flatness model" $condition $value [dict get $budget flatness] \
         [judge $value [dict get $budget flatness] max]]
     set value [dict get $predictions tt/ngspice/3.3 supply]
@@ -1284,9 +1240,6 @@ proc natrim::dda::read_params {path} {
     return $params
 }
 
-proc natrim::dda::number {value format} {
-    return [format $format $value]
-}
 
 # rows of one table: label, key path in a prediction, scale, format
 proc natrim::dda::table_rows {} {
@@ -1495,7 +1448,7 @@ proc natrim::dda::main {} {
     set params [size]
     set predictions [predict_all $params]
     set corners [dict keys [conditions]]
-    set checks [checks $predictions [spec_limits [read_text $limits_path "limits file"]] $corners]
+    set checks [checks $predictions [spec_limits [natrim::figures::read_text $limits_path "limits file" sizing]] $corners]
 
     file mkdir [file dirname $params_path]
     natrim::figures::write_report $params_path [params_text $params]
